@@ -1,0 +1,334 @@
+"""One function a testbench, each returning its figures by name."""
+
+import sys
+from contextlib import contextmanager
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure.metrics import (
+    PERIOD,
+    MovingMean,
+    changes,
+    charges,
+    check_span,
+    crossing_time,
+    first_reach,
+    last_periods,
+    mean,
+    restrict,
+    value_at,
+)
+from measure.waveform import MeasureError, WaveformError, read_waveform
+
+# segments of the modes testbench
+PIN_THRESHOLD = 0.9
+AMPLITUDE_TOLERANCE = 1e-3
+SETTLE_AMPLITUDE = 1.8
+DROOP_SPAN = 3e-6
+DROOP_BEFORE_PERIODS = 10
+
+# flag logic
+LOGIC_MINIMUM = 0.3
+FLAG_SPAN = 2e-6
+
+POWER_COLUMNS = ("rf_p", "rf_n", "i_p", "i_n", "vout", "i_out", "amplitude")
+MODES_COLUMNS = POWER_COLUMNS + ("gate", "flag", "force_cross", "force_boot")
+
+
+@contextmanager
+def _blame(path):
+    try:
+        yield
+    except WaveformError:
+        raise
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+class _Power:
+    def __init__(self, wave):
+        self.time = wave.time
+        self.load = wave["vout"] * wave["i_out"]
+        self.input = wave["rf_p"] * wave["i_p"] + wave["rf_n"] * wave["i_n"]
+
+    def pce(self, start, stop, what="window"):
+        entering = mean(self.time, self.input, start, stop, what)
+        if entering <= 0:
+            raise MeasureError(f"the input power over the {what} is not positive ({entering:.4g} W)")
+        return 100 * mean(self.time, self.load, start, stop, what) / entering
+
+
+# rectify
+
+def rectify(directory, periods=20):
+    path = Path(directory) / "rectify.dat"
+    wave = read_waveform(path, POWER_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        start, stop = last_periods(time[0], time[-1], periods)
+
+        output = mean(time, vout, start, stop)
+        amplitude = mean(time, wave["amplitude"], start, stop)
+        if amplitude <= 0:
+            raise MeasureError(f"the mean amplitude over the window is not positive ({amplitude:.4g} V)")
+        if output <= 0:
+            raise MeasureError(f"the mean vout over the window is not positive ({output:.4g} V)")
+
+        forward, reverse = charges(time, wave["i_out"], start, stop)
+        if forward <= 0:
+            raise MeasureError("i_out carries no forward charge in the window")
+
+        rise = first_reach(time, vout, 0.9 * output, "vout")
+
+        _, window_vout = restrict(time, vout, start, stop)
+        return {
+            "pce": _Power(wave).pce(start, stop),
+            "vce": 100 * output / amplitude,
+            "reverse_pct": 100 * reverse / forward,
+            "t90_us": rise * 1e6,
+            "vout": output,
+            "ripple_mv": 1000 * float(window_vout.max() - window_vout.min()),
+        }
+
+
+# modes
+
+@dataclass
+class Segment:
+    mode: str
+    amplitude: float
+    first: int
+    last: int
+    start: float
+    stop: float
+
+
+def _describe(sequence):
+    return ", ".join(f"{mode} at {amplitude:.4g} V" for mode, amplitude in sequence)
+
+
+def split_segments(wave):
+    """Runs of constant test-pin state and amplitude, glitches removed.
+
+    Runs shorter than one coil period are dropped, because a pin or amplitude
+    edge can leave a few samples of an intermediate state (both pins high for
+    a moment, or a ramp between two amplitudes).
+    """
+    time = wave.time
+    amplitude = wave["amplitude"]
+    code = np.where(
+        wave["force_boot"] > PIN_THRESHOLD, 2, np.where(wave["force_cross"] > PIN_THRESHOLD, 1, 0)
+    )
+
+    # raw runs
+    runs = []
+    first = 0
+    for index in range(1, len(time)):
+        moved = abs(amplitude[index] - amplitude[first]) > AMPLITUDE_TOLERANCE
+        if moved or code[index] != code[first]:
+            runs.append((first, index - 1))
+            first = index
+    runs.append((first, len(time) - 1))
+
+    # glitches and merging
+    segments = []
+    names = ("auto", "cross", "boot")
+    for first, last in runs:
+        if time[last] - time[first] < PERIOD:
+            continue
+        mode = names[code[first]]
+        level = float(amplitude[first])
+        previous = segments[-1] if segments else None
+        if previous and previous.mode == mode and abs(previous.amplitude - level) <= AMPLITUDE_TOLERANCE:
+            previous.last = last
+            previous.stop = float(time[last])
+        else:
+            segments.append(Segment(mode, level, first, last, float(time[first]), float(time[last])))
+    return segments
+
+
+def expected_modes(amplitude):
+    order = [("auto", amplitude), ("cross", amplitude), ("boot", amplitude)]
+
+    # With the bench amplitude at the settling amplitude the settling run and
+    # the last automatic run can't be told apart, so they are one segment.
+    if abs(amplitude - SETTLE_AMPLITUDE) > AMPLITUDE_TOLERANCE:
+        order.append(("auto", SETTLE_AMPLITUDE))
+    order.append(("auto", amplitude))
+    return order
+
+
+def modes(directory, periods=20):
+    path = Path(directory) / "modes.dat"
+    wave = read_waveform(path, MODES_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+
+        # sequence
+        segments = split_segments(wave)
+        if not segments:
+            raise MeasureError("no segment of steady pins and amplitude")
+        found = [(segment.mode, segment.amplitude) for segment in segments]
+        expected = expected_modes(segments[0].amplitude)
+        matches = len(found) == len(expected) and all(
+            mode == want and abs(amplitude - level) <= AMPLITUDE_TOLERANCE
+            for (mode, amplitude), (want, level) in zip(found, expected)
+        )
+        if not matches:
+            raise MeasureError(f"the segments are {_describe(found)}, where {_describe(expected)} are expected")
+        measured = {
+            "auto_rising": segments[0],
+            "cross": segments[1],
+            "boot": segments[2],
+            "auto_falling": segments[-1],
+        }
+
+        # efficiencies
+        power = _Power(wave)
+        windows = {}
+        pce = {}
+        for name, segment in measured.items():
+            windows[name] = last_periods(segment.start, segment.stop, periods, f"{name} window")
+            pce[name] = power.pce(*windows[name], f"{name} window")
+        worst_auto = min(pce["auto_rising"], pce["auto_falling"])
+
+        # droop at the forced-mode edges
+        moving = MovingMean(time, vout)
+        droops = []
+        for before, after in (("auto_rising", "cross"), ("cross", "boot")):
+            what = f"span before the {after} edge"
+            settled_before = mean(time, vout, *last_periods(
+                measured[before].start, measured[before].stop, DROOP_BEFORE_PERIODS, what
+            ))
+            settled_after = mean(time, vout, *windows[after])
+            edge = measured[after].start
+            if edge + DROOP_SPAN > measured[after].stop:
+                raise MeasureError(f"the {after} segment is shorter than the {DROOP_SPAN * 1e6:g} us droop span")
+            lowest = moving.minimum(edge + PERIOD, edge + DROOP_SPAN)
+            droops.append(max(0.0, min(settled_before, settled_after) - lowest))
+
+        last = measured["auto_falling"].last
+        gate = wave["gate"]
+        flag = wave["flag"]
+        return {
+            "pce_auto_rising": pce["auto_rising"],
+            "pce_auto_falling": pce["auto_falling"],
+            "pce_auto": worst_auto,
+            "pce_cross": pce["cross"],
+            "pce_boot": pce["boot"],
+            "auto_vs_best": worst_auto - max(pce["cross"], pce["boot"]),
+            "droop_mv": 1000 * max(droops),
+            "gate_cross_v": mean(time, gate, *windows["cross"]),
+            "boot_gate_drop_v": mean(time, vout - gate, *windows["boot"]),
+            "gate_boot_v": mean(time, gate, *windows["boot"]),
+            "flag_auto_falling": int(flag[last] > vout[last] / 2),
+            "vout_cross": mean(time, vout, *windows["cross"]),
+            "vout_boot": mean(time, vout, *windows["boot"]),
+        }
+
+
+# sweep
+
+def _flag_holds(time, level, start, stop, what):
+    check_span(time, start, stop, what)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no sample in the {what}")
+    return int(bool(level[inside].all()))
+
+
+def sweep(directory, periods=20):
+    path = Path(directory) / "sweep.dat"
+    wave = read_waveform(path, ("amplitude", "vout", "flag"))
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        flag = wave["flag"]
+        amplitude = wave["amplitude"]
+
+        # hysteresis digitiser
+        running = vout >= LOGIC_MINIMUM
+        high = flag > 0.6 * vout
+        low = flag < 0.4 * vout
+        found = changes(running & high, running & low)
+        figures = {"toggles": len(found)}
+
+        # transition voltages
+        moving = MovingMean(time, vout)
+        if found:
+            when = crossing_time(time, flag - 0.6 * vout, found[0][0])
+            figures["vt_up"] = float(moving(when)[0])
+        if len(found) > 1:
+            when = crossing_time(time, flag - 0.4 * vout, found[1][0])
+            figures["vt_down"] = float(moving(when)[0])
+        absent = [name for name in ("vt_up", "vt_down") if name not in figures]
+        if absent:
+            print(
+                f"measure: {path}: {' and '.join(absent)} not printed, the flag has "
+                f"{len(found)} change{'s' if len(found) != 1 else ''}",
+                file=sys.stderr,
+            )
+
+        # flag levels
+        above = np.flatnonzero(amplitude > amplitude[0] + AMPLITUDE_TOLERANCE)
+        if not len(above):
+            raise MeasureError("the amplitude never rises from its start level")
+        ramp = float(time[above[0] - 1])
+        peak = amplitude >= 0.99 * amplitude.max()
+        figures["flag_low_070"] = _flag_holds(time, low, ramp - FLAG_SPAN, ramp, "span before the ramp")
+        figures["flag_high_180"] = int(bool(high[peak].all()))
+        figures["flag_low_end"] = _flag_holds(time, low, time[-1] - FLAG_SPAN, time[-1], "last span")
+        return figures
+
+
+# idle
+
+def idle(directory, periods=20):
+    path = Path(directory) / "idle.dat"
+    wave = read_waveform(path, ("i_supply",))
+    with _blame(path):
+        time = wave.time
+        middle = (time[0] + time[-1]) / 2
+        return {"iq_ua": 1e6 * mean(time, wave["i_supply"], middle, time[-1], "last half")}
+
+
+# detector
+
+def detector(directory, periods=20):
+    path = Path(directory) / "detector.dat"
+    wave = read_waveform(path, ("vout", "flag"))
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        difference = wave["flag"] - vout / 2
+        high = difference > 0
+        found = changes(high, ~high, initial=bool(high[0]))
+        if found and not found[0][1]:
+            found = found[1:]
+        if not found:
+            raise MeasureError("the flag never rises through vout/2")
+
+        def level(index):
+            return float(value_at(time, vout, crossing_time(time, difference, index)))
+
+        figures = {"vt": level(found[0][0])}
+        if len(found) > 1:
+            figures["vt_down"] = level(found[1][0])
+            figures["hysteresis_mv"] = 1000 * (figures["vt"] - figures["vt_down"])
+        else:
+            print(f"measure: {path}: vt_down and hysteresis_mv not printed, the flag never falls",
+                  file=sys.stderr)
+        return figures
+
+
+BENCHES = {
+    "rectify": rectify,
+    "modes": modes,
+    "sweep": sweep,
+    "idle": idle,
+    "detector": detector,
+}

@@ -1,0 +1,524 @@
+"""Known answers for each testbench, on synthetic records written as wrdata files."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.__main__ import main
+from measure.benches import detector, idle, modes, rectify, sweep
+from measure.metrics import PERIOD
+
+OMEGA = 2 * math.pi / PERIOD
+ROOT = Path(__file__).parent.parent
+
+
+def time_axis(stop, step, seed=7):
+    """Uneven steps around step, with one time point repeated as at an ngspice breakpoint."""
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.4, 1.6, int(stop / step * 1.2) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < stop], stop)
+    middle = len(time) // 2
+    return np.insert(time, middle, time[middle])
+
+
+def write_dat(path, time, columns):
+    names = ["time", *columns]
+    data = np.column_stack([time, *(np.broadcast_to(value, time.shape) for value in columns.values())])
+    with open(path, "w") as stream:
+        stream.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(stream, data, fmt="%.8e", delimiter="  ")
+
+
+def ramp(time, points):
+    """Piecewise-linear waveform through (time, value) points."""
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def power_columns(time, vout, i_out, amplitude, input_power):
+    """Pins that take input_power in, split unevenly between rf_p and rf_n."""
+    return {
+        "rf_p": amplitude,
+        "rf_n": -amplitude / 2,
+        "i_p": 0.7 * input_power / amplitude,
+        "i_n": -0.6 * input_power / amplitude,
+        "vout": vout,
+        "i_out": i_out,
+        "amplitude": amplitude,
+    }
+
+
+# rectify
+
+@pytest.mark.parametrize("full_wave", [True, False])
+def test_rectify_pce_of_pulse_train(tmp_path, full_wave):
+    amplitude, peak, level, load, ripple = 1.3, 10e-3, 1.0, 2.4e-3, 0.12
+    time = time_axis(3e-6, PERIOD / 200)
+    phase = np.sin(OMEGA * time)
+    write_dat(tmp_path / "rectify.dat", time, {
+        "rf_p": amplitude * phase,
+        "rf_n": -amplitude * phase,
+        "i_p": peak * np.maximum(phase, 0),
+        "i_n": peak * np.maximum(-phase, 0) if full_wave else 0.0,
+        "vout": level + ripple / 2 * np.sin(2 * OMEGA * time),
+        "i_out": load,
+        "amplitude": amplitude,
+    })
+
+    figures = rectify(tmp_path)
+
+    # Each conducting half cycle takes amplitude * peak / 4 on average.
+    entering = amplitude * peak / (2 if full_wave else 4)
+    assert figures["pce"] == pytest.approx(100 * level * load / entering, rel=1e-3)
+    assert figures["vce"] == pytest.approx(100 * level / amplitude, rel=1e-4)
+    assert figures["vout"] == pytest.approx(level, rel=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(1000 * ripple, rel=2e-3)
+    assert figures["reverse_pct"] == 0
+    assert figures["t90_us"] == 0
+
+
+def test_rectify_reverse_share_and_its_sign(tmp_path):
+    forward, swing = 1e-3, 2e-3
+    time = time_axis(3e-6, PERIOD / 200)
+    i_out = forward + swing * np.sin(OMEGA * time)
+
+    # charge per radian below zero, where sin < -forward / swing
+    angle = math.asin(forward / swing)
+    negative = 2 * swing * math.cos(angle) - forward * (math.pi - 2 * angle)
+    positive = negative + 2 * math.pi * forward
+
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, i_out, 1.3, 5e-3))
+    assert rectify(tmp_path)["reverse_pct"] == pytest.approx(100 * negative / positive, rel=1e-3)
+
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, -i_out, 1.3, 5e-3))
+    assert rectify(tmp_path)["reverse_pct"] == pytest.approx(100 * positive / negative, rel=1e-3)
+
+
+def test_rectify_t90_of_first_order_rise(tmp_path):
+    constant = 2e-6
+    time = time_axis(40e-6, 5e-9)
+    vout = 1.1 * (1 - np.exp(-time / constant))
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, vout, 1e-3, 1.3, 5e-3))
+
+    assert rectify(tmp_path)["t90_us"] == pytest.approx(1e6 * constant * math.log(10), abs=1e-3)
+
+
+def test_rectify_t90_interpolates_between_coarse_samples(tmp_path):
+    time = np.array([0.0, 2.0, 5.0, 8.5, 10.0, 12.0, 30.0]) * 1e-6
+    vout = np.array([0.0, 0.2, 0.5, 0.85, 1.0, 1.0, 1.0])
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, vout, 1e-3, 1.3, 5e-3))
+
+    assert rectify(tmp_path)["t90_us"] == pytest.approx(9.0)
+
+
+def test_rectify_t90_takes_first_crossing(tmp_path):
+    time = np.array([0.0, 5.0, 7.0, 9.0, 30.0]) * 1e-6
+    vout = np.array([0.0, 1.2, 0.8, 1.0, 1.0])
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, vout, 1e-3, 1.3, 5e-3))
+
+    assert rectify(tmp_path)["t90_us"] == pytest.approx(3.75)
+
+
+@pytest.mark.parametrize("problem, columns, message", [
+    ("no input power", {"i_p": 0.0, "i_n": 0.0}, "input power over the window is not positive"),
+    ("power flowing out", {"i_p": -1e-3, "i_n": 0.0}, "input power over the window is not positive"),
+    ("no forward charge", {"i_out": -1e-4}, "no forward charge"),
+    ("vout never rises", {"vout": -0.1}, "mean vout over the window is not positive"),
+])
+def test_rectify_refuses_meaningless_records(tmp_path, capsys, problem, columns, message):
+    time = time_axis(3e-6, PERIOD / 50)
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, 1e-3, 1.3, 5e-3) | columns)
+
+    with pytest.raises(MeasureError, match=message):
+        rectify(tmp_path)
+    assert main(["rectify", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_rectify_record_shorter_than_window(tmp_path, capsys):
+    time = time_axis(19.5 * PERIOD, PERIOD / 50)
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, 1e-3, 1.3, 5e-3))
+
+    with pytest.raises(MeasureError, match="rectify.dat: the window of 20 periods"):
+        rectify(tmp_path)
+    assert main(["rectify", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+    assert rectify(tmp_path, periods=10)["vout"] == pytest.approx(1.0)
+
+
+# modes
+
+SEGMENT_TIME = 4e-6
+INPUT_POWER = 10e-3
+
+
+def modes_segments(pce=(60, 70, 65, 62), amplitude=1.3):
+    """The five segments as (mode, amplitude, pce, vout level, dip after the edge).
+
+    The settling segment runs at 99 % PCE, so a figure taken from it shows.
+    """
+    rising, cross, boot, falling = pce
+    return [
+        ("auto", amplitude, rising, 1.00, 0.0),
+        ("cross", amplitude, cross, 1.02, 0.06),
+        ("boot", amplitude, boot, 0.98, 0.09),
+        ("auto", 1.8, 99.0, 1.40, 0.3),
+        ("auto", amplitude, falling, 1.00, 0.2),
+    ]
+
+
+def modes_record(path, segments, flag_end=1, segment_time=SEGMENT_TIME):
+    """Segments of equal length, with the pins and amplitude switched between them."""
+    modes, amplitudes, efficiencies, levels, dips = zip(*segments)
+    edges = [index * segment_time for index in range(1, len(segments))]
+    time = time_axis(len(segments) * segment_time, 0.8e-9)
+
+    # The circuit answers 5 ns after the pins and amplitude change.
+    segment = np.clip(((time - 5e-9) // segment_time).astype(int), 0, len(segments) - 1)
+
+    # pins with 1 ns edges, the boot pin 2 ns late to leave a short automatic glitch
+    def pin(mode, delay):
+        points = []
+        level = 0.0
+        for index, start in enumerate([0.0, *edges]):
+            high = 1.8 if modes[index] == mode else 0.0
+            points += [(start + delay, level), (start + delay + 1e-9, high)]
+            level = high
+        return ramp(time, points)
+
+    # amplitude steps of 2 ns
+    amplitude_points = [(0.0, amplitudes[0])]
+    for index, start in enumerate(edges):
+        amplitude_points += [(start, amplitudes[index]), (start + 2e-9, amplitudes[index + 1])]
+    coil = ramp(time, amplitude_points)
+
+    # vout: 100 ns to the new level, then a flat 500 ns dip from 300 ns after the edge
+    level_points = [(0.0, levels[0])]
+    for index, start in enumerate(edges):
+        new = levels[index + 1]
+        bottom = new - dips[index + 1]
+        level_points += [
+            (start, levels[index]), (start + 100e-9, new),
+            (start + 200e-9, new), (start + 300e-9, bottom),
+            (start + 800e-9, bottom), (start + 900e-9, new),
+        ]
+    vout = ramp(time, level_points)
+
+    load_power = INPUT_POWER * np.array(efficiencies)[segment] / 100
+    gate_by_mode = {"auto": 0.5, "cross": 0.03}
+    gate = np.array([gate_by_mode.get(modes[index], np.nan) for index in segment])
+    gate = np.where(np.isnan(gate), vout - 0.35, gate)
+    flag = np.where(segment == len(segments) - 1, flag_end * vout, 0.0)
+
+    write_dat(path / "modes.dat", time, power_columns(time, vout, load_power / vout, coil, INPUT_POWER) | {
+        "gate": gate,
+        "flag": flag,
+        "force_cross": pin("cross", 0.0),
+        "force_boot": pin("boot", 2e-9),
+    })
+
+
+def with_dips(segments, dips):
+    return [(mode, amplitude, pce, level, dip) for (mode, amplitude, pce, level, _), dip in zip(segments, dips)]
+
+
+def test_modes_figures(tmp_path):
+    modes_record(tmp_path, modes_segments())
+
+    figures = modes(tmp_path)
+
+    assert figures["pce_auto_rising"] == pytest.approx(60, rel=1e-6)
+    assert figures["pce_auto_falling"] == pytest.approx(62, rel=1e-6)
+    assert figures["pce_cross"] == pytest.approx(70, rel=1e-6)
+    assert figures["pce_boot"] == pytest.approx(65, rel=1e-6)
+    assert figures["gate_cross_v"] == pytest.approx(0.03, rel=1e-6)
+    assert figures["boot_gate_drop_v"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["flag_auto_falling"] == 1
+    assert figures["vout_cross"] == pytest.approx(1.02, rel=1e-6)
+    assert figures["vout_boot"] == pytest.approx(0.98, rel=1e-6)
+    assert figures["gate_boot_v"] == pytest.approx(0.98 - 0.35, rel=1e-6)
+
+    # cross edge min(1.00, 1.02) - 0.96, boot edge min(1.02, 0.98) - 0.89
+    assert figures["droop_mv"] == pytest.approx(90, abs=0.5)
+
+
+@pytest.mark.parametrize("dips, droop", [((0.0, 0.15, 0.05, 0.3, 0.2), 130), ((0.0, 0.06, 0.09, 0.3, 0.2), 90)])
+def test_modes_droop_takes_worst_edge(tmp_path, dips, droop):
+    modes_record(tmp_path, with_dips(modes_segments(), dips))
+
+    assert modes(tmp_path)["droop_mv"] == pytest.approx(droop, abs=0.5)
+
+
+def test_modes_droop_of_flat_edges_is_zero(tmp_path):
+    segments = [(mode, amplitude, pce, 1.4 if amplitude == 1.8 else 1.0, 0.0)
+                for mode, amplitude, pce, _, _ in modes_segments()]
+    modes_record(tmp_path, segments)
+
+    assert modes(tmp_path)["droop_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("pce, auto, versus", [
+    ((60, 70, 65, 62), 60, -10),
+    ((62, 70, 65, 60), 60, -10),
+    ((60, 65, 70, 62), 60, -10),
+    ((62, 65, 70, 60), 60, -10),
+    ((72, 70, 65, 71), 71, 1),
+    ((66, 64, 69, 67), 66, -3),
+])
+def test_modes_worst_case_in_both_orders(tmp_path, pce, auto, versus):
+    modes_record(tmp_path, modes_segments(pce))
+
+    figures = modes(tmp_path)
+
+    assert figures["pce_auto"] == pytest.approx(auto, rel=1e-6)
+    assert figures["auto_vs_best"] == pytest.approx(versus, abs=1e-6)
+
+
+def test_modes_flag_low_at_end(tmp_path):
+    modes_record(tmp_path, modes_segments(), flag_end=0)
+
+    assert modes(tmp_path)["flag_auto_falling"] == 0
+
+
+def test_modes_at_settling_amplitude(tmp_path):
+    segments = [(mode, 1.8, pce, level + 0.4, dip) for mode, _, pce, level, dip in modes_segments()]
+    modes_record(tmp_path, segments)
+
+    figures = modes(tmp_path)
+
+    assert figures["pce_auto_rising"] == pytest.approx(60, rel=1e-6)
+    assert figures["pce_auto_falling"] == pytest.approx(62, rel=1e-6)
+
+
+def retuned(index, amplitude):
+    def change(segments):
+        mode, _, pce, level, dip = segments[index]
+        return segments[:index] + [(mode, amplitude, pce, level, dip)] + segments[index + 1:]
+    return change
+
+
+@pytest.mark.parametrize("change", [
+    lambda segments: [segments[0], segments[2], segments[1], *segments[3:]],
+    lambda segments: [segments[1], segments[0], *segments[2:]],
+    lambda segments: segments[:3] + segments[4:],
+    lambda segments: segments[:4],
+    lambda segments: segments + [segments[1]],
+    retuned(3, 1.3),
+    retuned(3, 1.5),
+    retuned(4, 1.1),
+    retuned(2, 1.1),
+], ids=["boot before cross", "cross first", "no settling", "no falling", "extra segment",
+        "settling at bench amplitude", "settling at 1.5 V", "falling at 1.1 V", "boot at 1.1 V"])
+def test_modes_wrong_sequence_fails(tmp_path, capsys, change):
+    modes_record(tmp_path, change(modes_segments()))
+
+    with pytest.raises(MeasureError, match="modes.dat: the segments are .* are expected"):
+        modes(tmp_path)
+    assert main(["modes", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_modes_segment_shorter_than_window(tmp_path):
+    modes_record(tmp_path, modes_segments())
+
+    with pytest.raises(MeasureError, match="auto_rising window of 60 periods"):
+        modes(tmp_path, periods=60)
+
+
+def test_modes_segment_shorter_than_droop_span(tmp_path):
+    modes_record(tmp_path, modes_segments(), segment_time=2.5e-6)
+
+    with pytest.raises(MeasureError, match="cross segment is shorter than the 3 us droop span"):
+        modes(tmp_path)
+
+
+# sweep
+
+def sweep_record(path, flag_states, stop=105e-6):
+    """Amplitude 0.7 V, ramp to 1.8 V at 50 us, hold, back to 0.7 V at 100 us.
+
+    vout follows 0.8 times the amplitude after a 1 us start, and flag_states
+    lists (time, fraction of vout) points for the flag.
+    """
+    time = time_axis(stop, 20e-9)
+    amplitude = ramp(time, [(0, 0.7), (5e-6, 0.7), (50e-6, 1.8), (55e-6, 1.8), (100e-6, 0.7), (stop, 0.7)])
+    vout = 0.8 * amplitude * np.minimum(time / 1e-6, 1)
+    write_dat(path / "sweep.dat", time, {
+        "amplitude": amplitude,
+        "vout": vout,
+        "flag": vout * ramp(time, flag_states),
+    })
+    return lambda when: float(np.interp(when, time, vout))
+
+
+def step_points(at, before, after, width=500e-9):
+    return [(at, before), (at + width, after)]
+
+
+def test_sweep_one_toggle_each_way(tmp_path):
+    states = [
+        (0, 1.0), (0.3e-6, 1.0), (0.31e-6, 0.0),  # floating while vout < 0.3 V
+        *step_points(10e-6, 0.0, 0.55), *step_points(11e-6, 0.55, 0.0),  # short of the upper threshold
+        *step_points(30e-6, 0.0, 1.0),
+        *step_points(60e-6, 1.0, 0.45), *step_points(61e-6, 0.45, 1.0),  # short of the lower threshold
+        *step_points(80e-6, 1.0, 0.0),
+    ]
+    vout_at = sweep_record(tmp_path, states)
+
+    figures = sweep(tmp_path)
+
+    # The flag passes 0.6 vout 300 ns into its rising edge and 0.4 vout 300 ns
+    # into its falling edge. vout is a ramp there, so its one-period mean is
+    # its value half a period earlier.
+    assert figures["toggles"] == 2
+    assert figures["vt_up"] == pytest.approx(vout_at(30.3e-6 - PERIOD / 2), abs=1e-6)
+    assert figures["vt_down"] == pytest.approx(vout_at(80.3e-6 - PERIOD / 2), abs=1e-6)
+    assert figures["flag_low_070"] == 1
+    assert figures["flag_high_180"] == 1
+    assert figures["flag_low_end"] == 1
+
+
+def test_sweep_limit_cycle(tmp_path):
+    states = [
+        (0, 0.0),
+        *step_points(30e-6, 0, 1), *step_points(31e-6, 1, 0),
+        *step_points(32e-6, 0, 1), *step_points(80e-6, 1, 0),
+    ]
+    vout_at = sweep_record(tmp_path, states)
+
+    figures = sweep(tmp_path)
+
+    assert figures["toggles"] == 4
+    assert figures["vt_up"] == pytest.approx(vout_at(30.3e-6 - PERIOD / 2), abs=1e-6)
+    assert figures["vt_down"] == pytest.approx(vout_at(31.3e-6 - PERIOD / 2), abs=1e-6)
+
+
+def test_sweep_flag_stuck_high(tmp_path, capsys):
+    sweep_record(tmp_path, [(0, 0.0), *step_points(4e-6, 0, 1)])
+
+    assert main(["sweep", "--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+
+    assert "vt_down not printed" in output.err
+    assert "vt_down" not in output.out
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert figures["toggles"] == "1"
+    assert figures["flag_low_070"] == "0"
+    assert figures["flag_high_180"] == "1"
+    assert figures["flag_low_end"] == "0"
+
+
+def test_sweep_flag_never_rises(tmp_path, capsys):
+    sweep_record(tmp_path, [(0, 0.0)])
+
+    figures = sweep(tmp_path)
+
+    assert figures == {"toggles": 0, "flag_low_070": 1, "flag_high_180": 0, "flag_low_end": 1}
+    assert "vt_up and vt_down not printed" in capsys.readouterr().err
+
+
+# idle
+
+def test_idle_mean_of_last_half(tmp_path):
+    time = time_axis(20e-6, 5e-9)
+    current = np.where(time < 2e-6, 1e-3, 12e-6) + 1e-6 * np.sin(2 * math.pi * time / 0.5e-6)
+    write_dat(tmp_path / "idle.dat", time, {"i_supply": current})
+
+    assert idle(tmp_path)["iq_ua"] == pytest.approx(12.0, abs=1e-3)
+
+
+# detector
+
+def detector_record(path, flag_points):
+    """vout climbs from 0.1 V at 30 mV/us to 1.6 V at 50 us and falls back by 100 us."""
+    time = time_axis(100e-6, 10e-9)
+    vout = ramp(time, [(0, 0.1), (50e-6, 1.6), (100e-6, 0.1)])
+    write_dat(path / "detector.dat", time, {"vout": vout, "flag": vout * ramp(time, flag_points)})
+
+
+def test_detector_transition_and_hysteresis(tmp_path):
+    # up at 1.0 V and down at 0.85 V, with 100 ns edges that cross vout / 2 halfway
+    detector_record(tmp_path, [(0, 0.0), *step_points(30e-6, 0, 1, 100e-9), *step_points(75e-6, 1, 0, 100e-9)])
+
+    figures = detector(tmp_path)
+
+    assert figures["vt"] == pytest.approx(1.0 + 0.03 * 0.05, abs=1e-6)
+    assert figures["vt_down"] == pytest.approx(0.85 - 0.03 * 0.05, abs=1e-6)
+    assert figures["hysteresis_mv"] == pytest.approx(1000 * (0.15 + 2 * 0.03 * 0.05), abs=1e-3)
+
+
+def test_detector_starting_high_waits_for_rising_change(tmp_path):
+    detector_record(tmp_path, [(0, 1.0), *step_points(5e-6, 1, 0, 100e-9), *step_points(25e-6, 0, 1, 100e-9)])
+
+    assert detector(tmp_path)["vt"] == pytest.approx(0.1 + 0.03 * 25.05, abs=1e-6)
+
+
+def test_detector_without_rising_change_fails(tmp_path, capsys):
+    detector_record(tmp_path, [(0, 0.0)])
+
+    with pytest.raises(MeasureError, match="detector.dat: the flag never rises"):
+        detector(tmp_path)
+    assert main(["detector", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_detector_without_falling_change(tmp_path, capsys):
+    detector_record(tmp_path, [(0, 0.0), *step_points(20e-6, 0, 1, 100e-9)])
+
+    assert detector(tmp_path) == {"vt": pytest.approx(0.1 + 0.03 * 20.05, abs=1e-6)}
+    assert "vt_down and hysteresis_mv not printed" in capsys.readouterr().err
+
+
+# command
+
+def run_command(*arguments, folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, "-m", "measure", *arguments],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+    )
+
+
+def test_command_reads_signoff_dir(tmp_path):
+    time = time_axis(3e-6, PERIOD / 50)
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, 3e-3, 1.3, 5e-3))
+
+    result = run_command("rectify", folder=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["pce", "vce", "reverse_pct", "t90_us", "vout", "ripple_mv"]
+    assert "pce = 60\n" in result.stdout
+
+
+def test_command_dir_option_wins(tmp_path):
+    time = time_axis(2e-6, 10e-9)
+    write_dat(tmp_path / "idle.dat", time, {"i_supply": 7.5e-6})
+
+    result = run_command("idle", "--dir", str(tmp_path), folder=tmp_path / "elsewhere")
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "iq_ua = 7.5\n"
+
+
+@pytest.mark.parametrize("arguments, folder, message", [
+    (("idle",), None, "give --dir or set SIGNOFF_DIR"),
+    (("idle",), "missing", "run folder not found"),
+    (("idle", "--periods", "0"), ".", "--periods must be at least 1"),
+    (("idle",), ".", "idle.dat: file not found"),
+])
+def test_command_fails_without_input(tmp_path, arguments, folder, message):
+    result = run_command(*arguments, folder=None if folder is None else tmp_path / folder)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr

@@ -32,6 +32,17 @@ xc1_4 gate boot sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six make C1
 xc1_5 gate boot sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six make C1
 xc1_6 gate boot sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six make C1
 
+* Boot hold, 30 pF from boot to ground
+* Below about 0.35 V of vout the logic can't hold boot, and C1 would then leave the gate free to
+* follow vx through the gate capacitance of M5. This capacitor keeps boot, and through C1 the
+* gate, at an AC ground without the logic.
+xcb_1 boot vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six match C1
+xcb_2 boot vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six match C1
+xcb_3 boot vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six match C1
+xcb_4 boot vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six match C1
+xcb_5 boot vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six match C1
+xcb_6 boot vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF block, six match C1
+
 * I6 bias, about 1 Mohm to ground (1 uA at a 1 V gate)
 xr6_1 gate bias_1 vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm segment, ten in series
 xr6_2 bias_1 bias_2 vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm segment, ten in series

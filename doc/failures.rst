@@ -4,6 +4,40 @@ Design failures
 Each failure met while the circuit was designed, with its cause and the fix. The runs are
 schematic simulations at the corner named.
 
+Power path
+----------
+
+**Bootstrapped reverse charge of 11 to 13 % at ff_hot and 1.8 V peak.** With M5 and M6 at the
+minimum length of 0.35 um, an off pfet_01v8_lvt at 85 C leaks about 9 uA per 100 um at zero
+source-gate voltage. M6 then sits near triode at a source-gate drop of about 20 mV, so the
+I6 (W/L)5/(W/L)6 estimate of the leak is low by more than ten times, and a wider M6 or a larger
+C1 helped little. M5 and M6 went to L = 0.5 um, which gives 3.3 % (forced boot, ideal drivers).
+
+**Cross-coupled PCE at ss_cold and 0.7 V peak fell to 51 % once M5 was lengthened.** M5 works
+near its threshold there. The bridge NMOS went from L = 0.15 to 0.25 um, which conducts better
+near threshold at 0 C, and M5 was widened to 3600 um, which brought the figure back to 68 %
+(ideal drivers).
+
+**Wider bridge PMOS cost PCE at ff_hot.** At L = 0.35 um the reverse-biased PMOS leaks enough
+at 85 C to cost 4 points in bootstrapped mode at 1.8 V. M1 and M2 went to L = 0.5 um.
+
+**The cross pull-down could not hold the gate of M5 through a boot edge.** A 5 um pull-down let
+a 2 ns boot edge lift the gate to 0.8 V through the 30 pF of C1, which turned M5 off. When boot
+fell, C1 kicked the gate to -0.35 V, because C1 still holds vout across it, so the order of the
+edges alone can't prevent that kick. A 40 um pull-down holds the gate within 40 mV of ground
+and clamps the kick within about 10 ns.
+
+**At ss_cold and 0.7 V peak the rectifier settles in a state where the logic is not running.**
+With the real mode control, forced cross and automatic mode give only 0.25 V of vout and 40 %
+PCE there, against 0.41 V and 68 % with ideal mode drivers (modes bench, ss_cold, schematic).
+Below about 0.35 V of vout the logic can't drive cross or boot, so boot floats and C1 no longer
+holds the gate of M5. The gate then follows vx through the gate capacitance of M5 and swings by
+about 0.16 V peak to peak in phase with it, which at ss_cold removes most of M5's drive. At
+start-up the same coupling lifts the gate to 0.26 V, and only the 1 Mohm bias resistor brings
+it down, with a time constant of tens of microseconds. This is not fixed yet and is listed in
+signoff/pending. Holding boot at an AC ground without the logic, or lowering the supply at
+which the logic holds boot low, are the fixes to try.
+
 Detector
 --------
 

@@ -27,16 +27,24 @@ fell, C1 kicked the gate to -0.35 V, because C1 still holds vout across it, so t
 edges alone can't prevent that kick. A 40 um pull-down holds the gate within 40 mV of ground
 and clamps the kick within about 10 ns.
 
-**At ss_cold and 0.7 V peak the rectifier settles in a state where the logic is not running.**
-With the real mode control, forced cross and automatic mode give only 0.25 V of vout and 40 %
-PCE there, against 0.41 V and 68 % with ideal mode drivers (modes bench, ss_cold, schematic).
-Below about 0.35 V of vout the logic can't drive cross or boot, so boot floats and C1 no longer
-holds the gate of M5. The gate then follows vx through the gate capacitance of M5 and swings by
-about 0.16 V peak to peak in phase with it, which at ss_cold removes most of M5's drive. At
-start-up the same coupling lifts the gate to 0.26 V, and only the 1 Mohm bias resistor brings
-it down, with a time constant of tens of microseconds. This is not fixed yet and is listed in
-signoff/pending. Holding boot at an AC ground without the logic, or lowering the supply at
-which the logic holds boot low, are the fixes to try.
+**At ss_cold and 0.7 V peak the rectifier settled where the logic is not running.** With the
+real mode control, forced cross and automatic mode gave only 0.25 V of vout and 40 % PCE there,
+against 0.41 V and 68 % with ideal mode drivers (modes testbench, ss_cold). Below about 0.35 V
+of vout the logic can't drive cross or boot, so boot floated and C1 no longer held the gate of
+M5. The gate then followed vx through the gate capacitance of M5, with a swing of about 0.16 V
+peak to peak in phase with it, which at ss_cold removes most of the drive of M5. At start-up
+the same coupling lifted the gate to 0.26 V, and only the 1 Mohm bias resistor brought it down,
+over tens of microseconds. A 30 pF capacitor from boot to ground now holds boot, and through C1
+the gate, at an AC ground without the logic. The same run now gives 0.45 V and 73 % in forced
+cross, and start-up at 0.7 V peak fell from 6.9 to 0.36 us at tt and from 16 to 5.5 us at
+ss_cold (rectify testbench).
+
+**Automatic mode stays poor after the amplitude steps down at ss_cold.** When the coil steps
+from 1.8 V peak to 0.7 V peak, vout falls from 1.22 V to 0.28 V within about a microsecond,
+faster than the logic at ss_cold can follow (about 2 us an edge at 0.5 V). The logic is left in
+the bootstrapped state with too little supply to leave it, and reaches only 55.8 % PCE after
+12 us, against 73.4 % in forced cross (modes testbench, ss_cold). After a step to 1.3 V peak it
+gives 72.7 % against 77.9 %. This is not fixed yet and is listed in signoff/pending.
 
 Detector
 --------

@@ -54,8 +54,8 @@ fix that went into the design and the test or run in this project that covers it
        to about 60 mV at ff_hot, below the 80 to 120 mV step of vout at the mode change.
      - moderate
      - Hysteresis of 150 mV or more at ff_hot, and above the mode-change step plus ripple at
-       every corner. Not met yet: with the low-threshold M7 the hysteresis is 128 mV at tt,
-       187 mV at ss_cold and 68 mV at ff_hot, where the sweep shows 29 mode changes. Listed in
+       every corner. Not met yet: with the low-threshold M7 the hysteresis on the sweep ramp is
+       126 mV at tt, 184 mV at ss_cold and 77 mV at ff_hot, where it shows 29 mode changes. Listed in
        signoff/pending.
      - row mode_stability at every corner (sweep bench, vt_up and vt_down)
    * - 6

@@ -66,7 +66,9 @@ body-bias cells, so its figure is a little above what the specification asks abo
 
 The modes testbench runs each amplitude in automatic mode from zero, then forced cross-coupled,
 then forced bootstrapped, then in automatic mode again after settling at 1.8 V peak. The
-automatic figure is the worse of the two automatic runs. PCE in %, from the same run:
+automatic figure is the worse of the two automatic runs. PCE in %, from the same run. Both
+tables are printed by `python3 -m measure.crossing build/signoff/rectifier` (or `make tables`)
+from the figures that run leaves, and are copied here unchanged.
 
 | Amplitude (V peak) | tt cross | tt boot | tt auto | ss_cold cross | ss_cold boot | ss_cold auto | ff_hot cross | ff_hot boot | ff_hot auto |
 |---|---|---|---|---|---|---|---|---|---|
@@ -78,19 +80,18 @@ automatic figure is the worse of the two automatic runs. PCE in %, from the same
 | 1.8 | 54.3 | 77.9 | 77.8 | 57.7 | 78.6 | 78.6 | 47.2 | 75.1 | 75.0 |
 
 The crossing of the two forced-mode curves, interpolated between the listed amplitudes, and
-the transition of the detector (rising and falling, from the detector testbench at each corner
-with `signoff sim`, and within 7 mV of the sweep testbench's vt_up and vt_down):
+the transition of the detector (vt_up and vt_down of the sweep testbench, from the same run):
 
 | Corner | Crossing (V peak) | PCE there (%) | vout, cross (V) | vout, boot (V) | V_T rising (V) | V_T falling (V) | V_T less crossing (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.99 | 69 | 0.68 | 0.60 | 0.69 | 0.56 | +0.00 |
+| tt | 0.99 | 69 | 0.68 | 0.60 | 0.68 | 0.56 | +0.00 |
 | ss_cold | 1.06 | 75 | 0.75 | 0.70 | 0.85 | 0.66 | +0.10 |
-| ff_hot | 0.79 | 62 | 0.54 | 0.45 | 0.48 | 0.41 | -0.06 |
+| ff_hot | 0.79 | 62 | 0.54 | 0.45 | 0.49 | 0.41 | -0.05 |
 
 The crossing moves by 0.21 V of vout over the corners, because it is set by the threshold of
 the low-threshold PMOS devices in the power path. V_T follows it within 0.1 V at each corner.
-The hysteresis is 128 mV at tt and 187 mV at ss_cold, but only 68 mV at ff_hot, which is not
-enough there (see Status). Note that vout falls by 50 to 90 mV when the mode changes to
+On the ramp the hysteresis is 126 mV at tt and 184 mV at ss_cold, but only 77 mV at ff_hot,
+which is not enough there (see Status). Note that vout falls by 50 to 90 mV when the mode changes to
 bootstrapped at the crossing, so the hysteresis must exceed that step.
 
 ## Getting started

@@ -13,11 +13,11 @@ cflag flag 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(vout) v(amplitude) v.xcoil.vsense_p#branch v.xcoil.vsense_n#branch v.xload.vsense#branch
+save v(rf_p) v(rf_n) v(vout) v(amplitude) v(flag) v.xcoil.vsense_p#branch v.xcoil.vsense_n#branch v.xload.vsense#branch
 tran 0.1n 30u 0 0.1n
 let i_p = v.xcoil.vsense_p#branch
 let i_n = v.xcoil.vsense_n#branch
 let i_out = v.xload.vsense#branch
-wrdata rectify.dat rf_p rf_n i_p i_n vout i_out amplitude
+wrdata rectify.dat rf_p rf_n i_p i_n vout i_out amplitude flag
 .endc
 .end

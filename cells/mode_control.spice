@@ -1,7 +1,7 @@
 * Mode control, static CMOS supplied from vout
 * Junction areas of every MOSFET: ad = as = 0.29*W um2, pd = ps = 2*W + 0.58*nf um.
 
-.subckt mode_control det force_cross force_boot decision boot cross flag vout vss
+.subckt mode_control det force_cross force_boot boot cross flag vout vss
 
 * Test pin pull-downs
 xrfc force_cross vss vss sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kohm, open pin reads 0
@@ -17,7 +17,7 @@ xsn3 schmitt_n schmitt_out vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.
 
 * Decision and flag
 xdp decision schmitt_out vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard Vt, an lvt leaks as much as the nfet drives at ff_hot and 0.4 V
-xdn decision schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates of M8 and the mode logic
+xdn decision schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the mode logic
 xfp flag schmitt_out vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF pad load
 xfn flag schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF pad load
 

@@ -53,18 +53,20 @@ fix that went into the design and the test or run in this project that covers it
      - The hysteresis, made by shorting part of R2, scales with the threshold of M7. It shrinks
        to about 60 mV at ff_hot, below the 80 to 120 mV step of vout at the mode change.
      - moderate
-     - Hysteresis of 150 mV or more at ff_hot, and above the mode-change step plus ripple at
-       every corner. Not met yet: with the low-threshold M7 the hysteresis on the sweep ramp is
-       126 mV at tt, 184 mV at ss_cold and 77 mV at ff_hot, where it shows 29 mode changes. Listed in
-       signoff/pending.
-     - row mode_stability at every corner (sweep bench, vt_up and vt_down)
+     - Hysteresis above the mode-change step plus ripple at every corner. The 150 mV of the plan
+       does not fit at ff_hot, where the window for the falling transition is only 0.39 to 0.45 V
+       of vout (see 16). The detector now switches R3 and not R2, which gives about 125 mV on the
+       detector testbench ramp and 89 mV on a slow ramp at ff_hot, against a mode-change step of
+       26 to 41 mV there (see 19).
+     - row mode_stability at every corner (sweep bench, vt_up and vt_down), row mode_edge_droop
    * - 6
      - The rows the specification holds to the extracted layout would be judged on the
        schematic, and capacitance-only extraction misses the metal resistance of the power path.
      - moderate
      - The drawn core gets its layout key, so every row runs on the extracted core. The layout
        script keeps each power strap under 0.5 ohm and prints the estimate.
-     - not built yet; listed in signoff/pending under layout
+     - every locked row on the extracted core (signoff/rectifier.toml), DRC, LVS and the row
+       pce_085_cross of signoff/core.toml; the strap resistances printed by ``make layout``
    * - 7
      - The automatic mode was only measured from start-up, in the cross-coupled state. Settled
        at 1.8 V and then lowered to just below the transition, the rectifier stays bootstrapped
@@ -98,9 +100,8 @@ The first transistor-level design departed from the plan in five points: a low-t
 40 um pull-down on the gate of M5, and delays charged from the driven outputs in mode_control.
 A reviewer who had no part in the design got only the specification, the plan and a list of
 those changes with their reasons, worked cases through them and ran four short simulations
-(output_switch alone at ff_hot and ss_cold, and the rectify testbench). The design was not
-changed after this review, so each finding is still open, and none of them breaks a locked row
-at the three corners.
+(output_switch alone at ff_hot and ss_cold, and the rectify testbench). None of them broke a
+locked row at the three corners. Each is now settled by the second design, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -117,19 +118,21 @@ at the three corners.
        backward at vout = 1.22 V, and the rectify testbench gives 4.0 % reverse charge against the
        2.5 % budgeted, so 1 point is left for mismatch and extraction.
      - moderate
-     - not fixed yet. A longer I6 string (3 Mohm, 0.47 uA) cuts the leak by about 40 % and must be
-       checked against start-up.
+     - M5 narrowed to 2400 um, so W5/W6 = 10. A 3 Mohm I6 string was tried and gave less (3.9 %
+       against 4.7 % with the well sinks). Forced boot at ff_hot and 1.8 V peak now gives 2.8 %,
+       and the rectify testbench 2.75 %.
      - row reverse_180 at ff_hot (rectify)
    * - 11
      - I6 is 1.31 uA at ff_hot with the resistors low, over its 1 uA budget, which adds to 10.
      - minor
-     - size the string at ff_hot, together with 10
+     - I6 stays at 1 Mohm. What its budget protects is the reverse leak, which 10 brings under
+       budget with the narrower M5.
      - row reverse_180 at ff_hot (rectify)
    * - 12
      - Start-up at ss_cold and 0.7 V peak takes 5.5 us against the 5 us budget (the limit is
        20 us).
      - minor
-     - not fixed yet; the slow part of the start-up is still to be found
+     - The well sinks of 14 give M5 forward body bias at start-up, which brings start-up to 3.3 us.
      - row startup_070 at ss_cold (rectify)
    * - 13
      - With R2b shorted in bootstrapped mode, the pole of the divider with the 1 pF MIM moves
@@ -137,7 +140,102 @@ at the three corners.
        The detector testbench ramps a clean vout, so its falling V_T leaves this out. Found by
        hand calculation and not simulated.
      - minor
-     - not fixed yet. Put the MIM across R1 and R2a, or size it for a pole below 3 MHz with R2b
-       shorted.
+     - The divider is no longer switched (see 16), and the gate of M7 has its own filter, 460 kohm
+       from the divider tap and 1.8 pF to vout. A probe run of the rectifier at ff_hot and 0.85 V
+       peak gave 0.5 mV peak to peak on the source-gate voltage of M7 with 25 mV on vout.
      - row mode_stability and the falling transition vt_down of the sweep testbench, which runs
        with the real ripple
+
+Review of the first design at the corners
+-----------------------------------------
+
+The first design was run again from a fresh clone at tt, ss_cold and ff_hot, with probe runs of
+the rectifier at ss_cold and 0.7 V peak that saved the wells, the gate of M5 and the nodes of the
+mode control. Five findings came out of it. The changes that mend them (well sinks in the
+body-bias cells, a new bias point and hysteresis for the detector, a narrower M5) were then given
+to a reviewer who had only the specification, the plan and the change, and who ran 20 short
+simulations of it. That review is 19 to 22. It also worked the vertical PNP of each well by
+hand, which ngspice does not model: with a beta of 16 to 19 from the kit's model file and at most
+0.2 uA of base current through a sink, it takes at most 10 uA from vout in all, about 2 % of the
+output power at 0.7 V peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At ss_cold and 0.7 V peak the body-bias cell of M5 can't switch, so its well floats and
+       keeps its history. After 8 us at 1.8 V peak it stayed at 0.51 to 0.53 V with vout at
+       0.34 V, and automatic mode gave 55.8 % against 73.4 % in forced cross.
+     - serious
+     - A 1 Mohm sink from each well to ground. Where the PMOS of the cell can't switch, the well
+       settles at a defined forward body bias whatever came before. The fall testbench at ss_cold
+       now gives the well of M5 0.45 V below vout, where the first design gave 0.12 V above it.
+     - row well_after_fall at every corner (fall testbench); row auto_vs_best at ss_cold (modes,
+       after a spell at 1.8 V); planted fault well_sink_looped
+   * - 15
+     - After the same step the mode control, supplied by vout at 0.34 V, took more than 14 us to
+       raise cross and 13 us to drop the flag.
+     - serious
+     - With the well sinks vout settles at 0.48 V after the fall at ss_cold, where the logic
+       runs. cross returns 4.0 us after the step and the flag falls after 2.7 us (fall testbench,
+       ss_cold). The first design gave more than 8 us for cross on the same testbench.
+     - rows cross_after_fall and flag_after_fall at every corner (fall testbench)
+   * - 16
+     - At ff_hot the rising transition (0.49 V) sat on the cross-coupled vout at 0.7 V peak, so the
+       flag was high at 0.7 V, and the 77 mV hysteresis on the ramp gave 29 mode changes.
+     - serious
+     - M7 trips at about 2.5 uA (R3a = 140 kohm), where the corner ratio of its source-gate
+       voltage is 1.5 instead of 1.9, and the divider only trims (k = 61/60). Hysteresis comes
+       from R3b, which M8 shorts while cross is high. The windows and transitions at each corner
+       are in the README's crossing table.
+     - rows flag_low_070, flag_low_startup_070 and mode_stability at ff_hot; row auto_vs_best at
+       every corner
+   * - 17
+     - reverse_180 was 4.0 % at ff_hot against 5 %, and function 55.8 % at ss_cold against 55 %,
+       before the extraction adds capacitance.
+     - moderate
+     - See 10 and 14. On the schematic, reverse_180 is 2.75 % at ff_hot and function is at least
+       62.9 % at every corner.
+     - rows reverse_180 and function at every corner
+   * - 18
+     - The pending list named the model and the layout but not the datasheet or the planted
+       faults still to come.
+     - moderate
+     - signoff/pending lists every unbuilt part under a key with no colon.
+     - the pending list printed by CI
+   * - 19
+     - The detector testbench ramps vout at about 22 mV/us, and the 0.8 us gate filter lags the
+       gate of M7 by about 19 mV each way. On a ramp 15 times slower the nominal ff_hot part trips
+       at 0.532 V up and 0.444 V down, 89 mV of hysteresis, so the worst sample is near 80 mV.
+       The mode-edge step there is 26 to 41 mV, so nothing fails.
+     - minor
+     - The hysteresis budget is read as static hysteresis of at least twice the mode-edge step,
+       and mode_edge_droop is tightened from 75 to 40 mV to keep its meaning. The detector
+       figures in the README say that they come from the testbench ramp.
+     - row mode_edge_droop at every corner (modes); row mode_stability (sweep)
+   * - 20
+     - Comments in output_switch still gave 3600 um for M5 and W5/W6 = 15, and the plan's port
+       tables still listed decision on detector, core and mode_control.
+     - minor
+     - Comments mended. The README's port and block tables give the new ports.
+     - reading of cells/output_switch.spice and the README
+   * - 21
+     - ``signoff sim`` of the detector testbench at several corners at once stops with an error,
+       because the locked row transition_mismatch gives no reason for not using vdd. A whole
+       ``signoff run`` does run the row at each corner.
+     - moderate
+     - None in the project. ``make mismatch`` runs one corner at a time.
+     - row transition_mismatch in every sign-off run
+   * - 22
+     - t90_us took the first time vout reached 90 % of its final value, which at 1.8 V peak falls
+       in the first half-cycles, before the mode change, so startup_180 could not see a slow
+       settling after the change.
+     - minor
+     - t90_us is now the time from which vout stays at 90 % of its final value or above.
+     - rows startup_070 and startup_180 (rectify); tests of measure.rectify

@@ -39,15 +39,47 @@ the gate, at an AC ground without the logic. The same run now gives 0.45 V and 7
 cross, and start-up at 0.7 V peak fell from 6.9 to 0.36 us at tt and from 16 to 5.5 us at
 ss_cold (rectify testbench).
 
-**Automatic mode stays poor after the amplitude steps down at ss_cold.** When the coil steps
+**Automatic mode stayed poor after the amplitude stepped down at ss_cold.** When the coil steps
 from 1.8 V peak to 0.7 V peak, vout falls from 1.22 V to 0.28 V within about a microsecond,
 faster than the logic at ss_cold can follow (about 2 us an edge at 0.5 V). The logic is left in
 the bootstrapped state with too little supply to leave it, and reaches only 55.8 % PCE after
-12 us, against 73.4 % in forced cross (modes testbench, ss_cold). After a step to 1.3 V peak it
-gives 72.7 % against 77.9 %. This is not fixed yet and is listed in signoff/pending.
+12 us, against 73.4 % in forced cross (modes testbench, ss_cold). A probe run of the rectifier at
+ss_cold, 1.8 V peak for 8 us and then 0.7 V in automatic mode, saving the wells, the gate of M5,
+boot, cross and the flag, showed that the logic was not the main cause. The gate of M5 was below
+10 mV within 1.5 us of the step, but the well of M5 stayed at 0.51 to 0.53 V with vout at 0.34 V,
+so M5 had reverse body bias and vx sat 0.14 V above vout. In forced cross the coupling of the step
+had pulled the well down to 0.2 V, and vout settled at 0.45 V. Neither PMOS of the body-bias cell
+reaches its threshold there, so nothing defines the well. Each well now has a 1 Mohm sink to
+ground, and the same probe run gives the well of M5 at 0.06 V and vout at 0.49 V 8 us after the
+step, with cross high after 4.5 us.
+
+**The well sinks raised the reverse charge at ff_hot.** Forced boot at 1.8 V peak went from 4.0 to
+4.7 % of the forward charge. A probe run at ff_hot saving the wells showed that the well of M5 is
+not held at a DC level but swings between 1.13 and 1.46 V each period, and with the sink it sat
+45 mV lower, 90 mV under vout in the reverse phase, which lowers the threshold of M5 while it
+blocks. A sink to the gate of M5 instead of ground removed the penalty (3.2 %), but with the logic
+asleep after a fall the sink current lifted the gate to 60 to 90 mV and cross returned only after
+12 us. Body-bias PMOS of 4 and 8 um held the well higher at ss_cold and the return took 7 to 8 us.
+With the forward body bias M5 no longer needs 3600 um at ss_cold, so it went to 2400 um (2.8 %,
+and 77.6 % forced cross at ss_cold and 0.7 V peak).
 
 Detector
 --------
+
+**The transition could not sit in its window at every corner.** The windows that the rows leave
+for the rising transition are 0.52 to 0.60 V of vout at ff_hot and 0.68 to 0.86 V at ss_cold, a
+ratio of at most 1.6 with no margin. With M7 in subthreshold (about 1 uA at W/L = 4), DC runs of a
+lone pfet_01v8_lvt gave a source-gate voltage 1.88 times higher at ss_cold than at ff_hot, and
+any divider gain scales both ends alike. At 10 times the current density the ratio was 1.41, but
+the level was 0.78 V at tt, above the window even with no divider. A body tied to the gate (a
+dynamic-threshold device) compressed the ratio to 1.2, but the kit's junction model then carried
+25 uA into the body at ss_cold with 0.7 V of forward bias, so it was dropped. M7 now trips at
+about 2.5 uA (R3a = 140 kohm), a ratio of 1.5 at 0.68 V, and the divider gain is 61/60.
+
+**The flag never fell at ff_hot with a large R3b.** With 1.3 Mohm switched in for the hysteresis,
+the leak of M7 at ff_hot with its gate near ground (0.1 uA at 0.3 V) held det above the Schmitt
+threshold down to the end of the detector testbench ramp. R3b is now 57 kohm, which gives about
+125 mV of hysteresis on that ramp, most of it from the Schmitt input.
 
 **Transition out of reach with a standard-threshold sense device.** A long pfet_01v8 as M7
 trips at a source-gate voltage of about 0.91 V at tt (0.98 V at ss_cold, 0.78 V at ff_hot) at

@@ -14,10 +14,10 @@ from measure.metrics import (
     charges,
     check_span,
     crossing_time,
-    first_reach,
     last_periods,
     mean,
     restrict,
+    settled_reach,
     value_at,
 )
 from measure.waveform import MeasureError, WaveformError, read_waveform
@@ -64,7 +64,7 @@ class _Power:
 
 def rectify(directory, periods=20):
     path = Path(directory) / "rectify.dat"
-    wave = read_waveform(path, POWER_COLUMNS)
+    wave = read_waveform(path, POWER_COLUMNS + ("flag",))
     with _blame(path):
         time = wave.time
         vout = wave["vout"]
@@ -81,9 +81,12 @@ def rectify(directory, periods=20):
         if forward <= 0:
             raise MeasureError("i_out carries no forward charge in the window")
 
-        rise = first_reach(time, vout, 0.9 * output, "vout")
+        # The last entry, so that a start-up that overshoots and falls back through the mode
+        # change is timed to where it settles.
+        rise = settled_reach(time, vout, 0.9 * output, "vout")
 
         _, window_vout = restrict(time, vout, start, stop)
+        _, window_flag = restrict(time, wave["flag"], start, stop)
         return {
             "pce": _Power(wave).pce(start, stop),
             "vce": 100 * output / amplitude,
@@ -91,6 +94,7 @@ def rectify(directory, periods=20):
             "t90_us": rise * 1e6,
             "vout": output,
             "ripple_mv": 1000 * float(window_vout.max() - window_vout.min()),
+            "flag_low": int(bool((window_flag < 0.4 * window_vout).all())),
         }
 
 
@@ -325,10 +329,62 @@ def detector(directory, periods=20):
         return figures
 
 
+# fall
+
+FALL_COLUMNS = ("amplitude", "vout", "flag", "cross", "well")
+FALL_PERIODS = 10
+
+
+def _settles_after(time, margin, start, what, path):
+    """Time from start until margin last turns positive, or zero if it is never negative after start."""
+    after = np.flatnonzero(time >= start)
+    late = after[margin[after] < 0]
+    if not len(late):
+        return 0.0
+    last = int(late[-1])
+    if last == len(time) - 1:
+        print(f"measure: {path}: {what} is still on the wrong side at the end of the record, "
+              "so the figure is the whole span after the step", file=sys.stderr)
+        return float(time[last] - start)
+    return crossing_time(time, margin, last + 1) - start
+
+
+def fall(directory, periods=20):
+    path = Path(directory) / "fall.dat"
+    wave = read_waveform(path, FALL_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        amplitude = wave["amplitude"]
+
+        # the step down
+        high, low = float(amplitude.max()), float(amplitude.min())
+        if high - low <= AMPLITUDE_TOLERANCE:
+            raise MeasureError("the amplitude never steps")
+        middle = (high + low) / 2
+        below = np.flatnonzero(amplitude < middle)
+        if not len(below) or below[0] == 0 or (amplitude[below[0]:] >= middle).any():
+            raise MeasureError("the amplitude must start high and step down once")
+        step = crossing_time(time, amplitude - middle, int(below[0]))
+
+        # settled state
+        start, stop = last_periods(step, time[-1], FALL_PERIODS, "settled window after the step")
+        figures = {
+            "well_lift_v": mean(time, wave["well"] - vout, start, stop),
+            "vout_after": mean(time, vout, start, stop),
+        }
+
+        # logic after the step, against half of vout
+        figures["cross_return_us"] = 1e6 * _settles_after(time, wave["cross"] - vout / 2, step, "cross", path)
+        figures["flag_fall_us"] = 1e6 * _settles_after(time, vout / 2 - wave["flag"], step, "the flag", path)
+        return figures
+
+
 BENCHES = {
     "rectify": rectify,
     "modes": modes,
     "sweep": sweep,
     "idle": idle,
     "detector": detector,
+    "fall": fall,
 }

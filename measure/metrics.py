@@ -122,12 +122,15 @@ def crossing_time(time, difference, index):
     return float(time[index - 1] + (time[index] - time[index - 1]) * before / (before - after))
 
 
-def first_reach(time, values, level, name="the waveform"):
-    """First time the waveform reaches level from below."""
-    reached = np.flatnonzero(values >= level)
-    if not len(reached):
-        raise MeasureError(f"{name} never reaches {level:.4g}")
-    return crossing_time(time, values - level, reached[0])
+def settled_reach(time, values, level, name="the waveform"):
+    """Time from which the waveform stays at or above level to the end of the record."""
+    short = np.flatnonzero(values < level)
+    if not len(short):
+        return float(time[0])
+    last = int(short[-1])
+    if last == len(time) - 1:
+        raise MeasureError(f"{name} is below {level:.4g} at the end of the record")
+    return crossing_time(time, values - level, last + 1)
 
 
 def changes(high, low, initial=False):

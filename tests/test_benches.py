@@ -11,7 +11,7 @@ import pytest
 
 from measure import MeasureError
 from measure.__main__ import main
-from measure.benches import detector, idle, modes, rectify, sweep
+from measure.benches import detector, fall, idle, modes, rectify, sweep
 from measure.metrics import PERIOD
 
 OMEGA = 2 * math.pi / PERIOD
@@ -51,6 +51,7 @@ def power_columns(time, vout, i_out, amplitude, input_power):
         "vout": vout,
         "i_out": i_out,
         "amplitude": amplitude,
+        "flag": 0.0,
     }
 
 
@@ -69,6 +70,7 @@ def test_rectify_pce_of_pulse_train(tmp_path, full_wave):
         "vout": level + ripple / 2 * np.sin(2 * OMEGA * time),
         "i_out": load,
         "amplitude": amplitude,
+        "flag": 0.0,
     })
 
     figures = rectify(tmp_path)
@@ -81,6 +83,21 @@ def test_rectify_pce_of_pulse_train(tmp_path, full_wave):
     assert figures["ripple_mv"] == pytest.approx(1000 * ripple, rel=2e-3)
     assert figures["reverse_pct"] == 0
     assert figures["t90_us"] == 0
+    assert figures["flag_low"] == 1
+
+
+@pytest.mark.parametrize("flag, low", [
+    ([(0, 0.0)], 1),
+    ([(0, 1.0)], 0),
+    ([(0, 0.0), (2.8e-6, 0.0), (2.81e-6, 0.5), (2.82e-6, 0.0)], 0),
+    ([(0, 1.0), (1.0e-6, 1.0), (1.01e-6, 0.0)], 1),
+    ([(0, 0.0), (1.0e-6, 0.0), (1.01e-6, 1.0)], 0),
+], ids=["low", "high", "glitch in window", "falls before window", "rises before window"])
+def test_rectify_flag_low_over_window(tmp_path, flag, low):
+    time = time_axis(3e-6, PERIOD / 50)
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, 1e-3, 1.3, 5e-3) | {"flag": ramp(time, flag)})
+
+    assert rectify(tmp_path)["flag_low"] == low
 
 
 def test_rectify_reverse_share_and_its_sign(tmp_path):
@@ -117,12 +134,13 @@ def test_rectify_t90_interpolates_between_coarse_samples(tmp_path):
     assert rectify(tmp_path)["t90_us"] == pytest.approx(9.0)
 
 
-def test_rectify_t90_takes_first_crossing(tmp_path):
+def test_rectify_t90_takes_last_entry(tmp_path):
+    # an overshoot at 5 us that falls back below 90 % through a mode change
     time = np.array([0.0, 5.0, 7.0, 9.0, 30.0]) * 1e-6
     vout = np.array([0.0, 1.2, 0.8, 1.0, 1.0])
     write_dat(tmp_path / "rectify.dat", time, power_columns(time, vout, 1e-3, 1.3, 5e-3))
 
-    assert rectify(tmp_path)["t90_us"] == pytest.approx(3.75)
+    assert rectify(tmp_path)["t90_us"] == pytest.approx(8.0)
 
 
 @pytest.mark.parametrize("problem, columns, message", [
@@ -496,7 +514,7 @@ def test_command_reads_signoff_dir(tmp_path):
 
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["pce", "vce", "reverse_pct", "t90_us", "vout", "ripple_mv"]
+    assert names == ["pce", "vce", "reverse_pct", "t90_us", "vout", "ripple_mv", "flag_low"]
     assert "pce = 60\n" in result.stdout
 
 
@@ -522,3 +540,105 @@ def test_command_fails_without_input(tmp_path, arguments, folder, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+# fall
+
+STEP = 4e-6
+
+
+def fall_record(path, cross_points, flag_points, well_offset=-0.2, amplitude_points=None, stop=12e-6):
+    """1.8 V peak stepping to 0.7 V at 4 us, vout from 1.2 V down to 0.45 V by 4.5 us.
+
+    cross and flag are given as (time, fraction of vout) points, and the well
+    sits 0.1 V above vout before the step and well_offset from it after 6 us.
+    """
+    time = time_axis(stop, 2e-9)
+    vout = ramp(time, [(0, 1.2), (STEP, 1.2), (STEP + 0.5e-6, 0.45), (stop, 0.45)])
+    amplitude = ramp(time, amplitude_points or [(0, 1.8), (STEP, 1.8), (STEP + 2e-9, 0.7), (stop, 0.7)])
+    write_dat(path / "fall.dat", time, {
+        "amplitude": amplitude,
+        "vout": vout,
+        "flag": vout * ramp(time, flag_points),
+        "cross": vout * ramp(time, cross_points),
+        "well": vout + ramp(time, [(0, 0.1), (STEP, 0.1), (STEP + 2e-6, well_offset), (stop, well_offset)]),
+    })
+
+
+def edge(at, before, after, width=10e-9):
+    return [(at, before), (at + width, after)]
+
+
+def test_fall_figures(tmp_path):
+    fall_record(tmp_path, [(0, 0.0), *edge(STEP + 2.5e-6, 0.0, 1.0)], [(0, 1.0), *edge(STEP + 1.5e-6, 1.0, 0.0)])
+
+    figures = fall(tmp_path)
+
+    # The step is taken halfway down its 2 ns edge, and each logic edge passes
+    # half of vout halfway through its 10 ns.
+    assert figures["cross_return_us"] == pytest.approx(2.504, abs=1e-4)
+    assert figures["flag_fall_us"] == pytest.approx(1.504, abs=1e-4)
+    assert figures["well_lift_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["vout_after"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_fall_takes_last_return_after_glitch(tmp_path):
+    cross = [(0, 0.0), *edge(STEP + 1e-6, 0.0, 1.0), *edge(STEP + 3e-6, 1.0, 0.0), *edge(STEP + 3.2e-6, 0.0, 1.0)]
+    fall_record(tmp_path, cross, [(0, 1.0), *edge(STEP + 0.5e-6, 1.0, 0.0)], well_offset=0.15)
+
+    figures = fall(tmp_path)
+
+    assert figures["cross_return_us"] == pytest.approx(3.204, abs=1e-4)
+    assert figures["flag_fall_us"] == pytest.approx(0.504, abs=1e-4)
+    assert figures["well_lift_v"] == pytest.approx(0.15, abs=1e-6)
+
+
+def test_fall_logic_already_in_place_gives_zero(tmp_path):
+    fall_record(tmp_path, [(0, 1.0)], [(0, 0.0)])
+
+    figures = fall(tmp_path)
+
+    assert figures["cross_return_us"] == 0
+    assert figures["flag_fall_us"] == 0
+
+
+def test_fall_swapped_senses_never_settle(tmp_path, capsys):
+    # cross falls and the flag rises: both stay on the wrong side to the end
+    fall_record(tmp_path, [(0, 1.0), *edge(STEP + 2.5e-6, 1.0, 0.0)], [(0, 0.0), *edge(STEP + 1.5e-6, 0.0, 1.0)])
+
+    figures = fall(tmp_path)
+
+    assert figures["cross_return_us"] == pytest.approx(7.999, abs=1e-4)
+    assert figures["flag_fall_us"] == pytest.approx(7.999, abs=1e-4)
+    assert "still on the wrong side" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("amplitude, message", [
+    ([(0, 0.7), (STEP, 0.7), (STEP + 2e-9, 1.8), (12e-6, 1.8)], "must start high and step down once"),
+    ([(0, 1.8), (STEP, 1.8), (STEP + 2e-9, 0.7), (8e-6, 0.7), (8e-6 + 2e-9, 1.8), (12e-6, 1.8)],
+     "must start high and step down once"),
+    ([(0, 1.8), (12e-6, 1.8)], "never steps"),
+], ids=["step up", "down and up again", "no step"])
+def test_fall_refuses_wrong_steps(tmp_path, capsys, amplitude, message):
+    fall_record(tmp_path, [(0, 1.0)], [(0, 0.0)], amplitude_points=amplitude)
+
+    with pytest.raises(MeasureError, match=message):
+        fall(tmp_path)
+    assert main(["fall", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_fall_record_too_short_after_step(tmp_path):
+    fall_record(tmp_path, [(0, 1.0)], [(0, 0.0)], stop=STEP + 0.5e-6)
+
+    with pytest.raises(MeasureError, match="settled window after the step"):
+        fall(tmp_path)
+
+
+def test_fall_missing_well_column(tmp_path, capsys):
+    time = time_axis(12e-6, 2e-9)
+    write_dat(tmp_path / "fall.dat", time, {"amplitude": 1.8, "vout": 1.0, "flag": 0.0, "cross": 1.0})
+
+    with pytest.raises(MeasureError, match="missing column well"):
+        fall(tmp_path)
+    assert main(["fall", "--dir", str(tmp_path)]) != 0

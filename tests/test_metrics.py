@@ -10,10 +10,10 @@ from measure.metrics import (
     changes,
     charges,
     crossing_time,
-    first_reach,
     last_periods,
     mean,
     restrict,
+    settled_reach,
     value_at,
 )
 
@@ -90,15 +90,23 @@ def test_moving_mean_minimum_finds_dip():
     assert MovingMean(time, values).minimum(30 * PERIOD, 60 * PERIOD) == pytest.approx(0.8, abs=1e-3)
 
 
-def test_first_reach_interpolates():
+def test_settled_reach_interpolates():
     time = np.array([0.0, 2.0, 5.0, 8.5, 10.0, 12.0])
     values = np.array([0.0, 0.2, 0.5, 0.85, 1.0, 1.0])
 
-    assert first_reach(time, values, 0.9) == pytest.approx(9.0)
-    assert first_reach(time, values, 0.5) == pytest.approx(5.0)
-    assert first_reach(time, values, -1.0) == 0.0
-    with pytest.raises(MeasureError, match="never reaches 1.1"):
-        first_reach(time, values, 1.1)
+    assert settled_reach(time, values, 0.9) == pytest.approx(9.0)
+    assert settled_reach(time, values, 0.5) == pytest.approx(5.0)
+    assert settled_reach(time, values, -1.0) == 0.0
+    with pytest.raises(MeasureError, match="below 1.1 at the end"):
+        settled_reach(time, values, 1.1)
+
+
+def test_settled_reach_takes_last_entry():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 1.2, 0.6, 0.8, 1.0, 1.0])
+
+    assert settled_reach(time, values, 0.9) == pytest.approx(3.5)
+    assert settled_reach(time, values, 0.7) == pytest.approx(2.5)
 
 
 def test_crossing_time_both_directions():

@@ -6,16 +6,18 @@ BENCHES := rectify modes sweep idle detector fall
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tables layout layout-plot crossings mismatch $(BENCHES)
+.PHONY: all test tables layout extracted layout-plot crossings mismatch $(BENCHES)
 
-all: rectify modes
+all: extracted
+	$(MAKE) rectify modes
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test:
+test: extracted
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 # README tables, from the figures of the last sign-off run
 tables:
@@ -27,6 +29,12 @@ layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s build/layout/core.gds
+
+# Magic's extraction of the core, and the same netlist with its parallel fingers merged, which
+# every testbench simulates (build/extracted/core_merged.spice)
+extracted: layout
+	signoff extract signoff/core.toml core -D merged=
+	python3 layout/fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # doc/layout.png, from that layout
 layout-plot: layout

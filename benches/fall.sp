@@ -15,7 +15,7 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(amplitude) v(flag) v(xdut.cross) v(xdut.xcore.well_switch)
-tran 0.1n 12u 0 0.1n
+tran 0.2n 12u 0 0.2n
 let cross = v(xdut.cross)
 let well = v(xdut.xcore.well_switch)
 wrdata fall.dat amplitude vout flag cross well

@@ -4,8 +4,8 @@
 .subckt detector vout det cross vss
 
 * Divider, 60 units of R1 over one of R2
-* M7 works near its moderate-inversion point, where its corner spread matches the crossing of
-* the forced-mode curves, so the divider only trims V_T by 1.7 %. One unit size keeps R2 in
+* M7 trips at about 3 uA, in moderate inversion, where its spread over the corners matches the
+* crossing of the forced-mode curves, so the divider only trims V_T by 1.7 %. One unit size keeps R2 in
 * the middle of the R1 row in the layout.
 xr1_1 vout divider_1 vss sky130_fd_pr__res_high_po_0p35 l=10
 xr1_2 divider_1 divider_2 vss sky130_fd_pr__res_high_po_0p35 l=10
@@ -70,14 +70,16 @@ xr1_60 divider_59 tap vss sky130_fd_pr__res_high_po_0p35 l=10
 xr2 tap vss vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * Gate filter of M7
-* Cf holds the gate to vout at the carrier, so the ripple of vout reaches M7 about 70 times smaller.
-xrf tap gate vss sky130_fd_pr__res_high_po_0p35 l=500 $ 460 kohm, 0.8 us with Cf
+* Cf holds the gate to vout at the carrier, so the ripple of vout reaches M7 about 25 times
+* smaller. After a fall of vout Cf also drags the gate below ground, which holds det high until Rf
+* lets go, so the time constant is kept short.
+xrf tap gate vss sky130_fd_pr__res_high_po_0p35 l=185 $ 170 kohm, 0.3 us with Cf
 xcf vout gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * Sense and load
-xm7 det gate vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for matching
-xr3a det load vss sky130_fd_pr__res_high_po_0p35 l=150 $ 140 kohm sets the rising V_T
-xr3b load vss vss sky130_fd_pr__res_high_po_0p35 l=60 $ 57 kohm more in the bootstrapped mode sets the falling V_T
+xm7 det gate vout vout sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 64 um2 for matching, W/L sets the current density
+xr3a det load vss sky130_fd_pr__res_high_po_0p35 l=120 $ 115 kohm sets the rising V_T
+xr3b load vss vss sky130_fd_pr__res_high_po_0p35 l=85 $ 80 kohm more in the bootstrapped mode sets the falling V_T
 
 * Hysteresis switch, closed while cross is high
 xm8 load cross vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm against R3b

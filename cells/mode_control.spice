@@ -17,21 +17,21 @@ xsn3 schmitt_n schmitt_out vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.
 
 * Decision and flag
 xdp decision schmitt_out vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard Vt, an lvt leaks as much as the nfet drives at ff_hot and 0.4 V
-xdn decision schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the mode logic
+xdn decision schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ return path to cross, 4 um for speed at 0.4 V
 xfp flag schmitt_out vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF pad load
-xfn flag schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF pad load
+xfn flag schmitt_out vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 fF pad load, 4 um for speed at 0.4 V
 
 * Mode select
 xip force_cross_n force_cross vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, drives one gate
 xin force_cross_n force_cross vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives one gate
-xap1 select_stack force_boot vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-xap2 want_n decision select_stack vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-xap3 want_n force_cross_n select_stack vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+xap1 select_stack force_boot vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 4 um for speed at 0.4 V
+xap2 want_n decision select_stack vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 4 um for speed at 0.4 V
+xap3 want_n force_cross_n select_stack vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 4 um for speed at 0.4 V
 xan1 want_n force_boot vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives one gate
 xan2 want_n decision select_n_stack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 xan3 select_n_stack force_cross_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 xwp want want_n vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, drives one gate
-xwn want want_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives one gate
+xwn want want_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ return path to cross, 4 um for speed at 0.4 V
 
 * Boot gate, boot = want or not delayed cross
 xop1 boot_stack want vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
@@ -50,11 +50,11 @@ xb4n boot boot_stage_n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 nf=4 ad=9
 * Cross gate, cross = not want or not delayed boot
 xqp1 cross_stack want_n vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 xqp2 cross_gate_n boot_late_n cross_stack vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
-xqn1 cross_gate_n want_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives one gate
+xqn1 cross_gate_n want_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ return path to cross, 4 um for speed at 0.4 V
 xqn2 cross_gate_n boot_late_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives one gate
 
 * Cross driver
-xc2p cross cross_gate_n vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 100 fF of gates in 1 ns
+xc2p cross cross_gate_n vout vout sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ about 100 fF of gates, wide for the return to cross at 0.4 V
 xc2n cross cross_gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the timed edge, so stronger than the pull-up
 
 * Break delays

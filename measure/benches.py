@@ -62,40 +62,53 @@ class _Power:
 
 # rectify
 
+def _settled_power(path, wave, periods):
+    time = wave.time
+    vout = wave["vout"]
+    start, stop = last_periods(time[0], time[-1], periods)
+
+    output = mean(time, vout, start, stop)
+    amplitude = mean(time, wave["amplitude"], start, stop)
+    if amplitude <= 0:
+        raise MeasureError(f"the mean amplitude over the window is not positive ({amplitude:.4g} V)")
+    if output <= 0:
+        raise MeasureError(f"the mean vout over the window is not positive ({output:.4g} V)")
+
+    forward, reverse = charges(time, wave["i_out"], start, stop)
+    if forward <= 0:
+        raise MeasureError("i_out carries no forward charge in the window")
+
+    # The last entry, so that a start-up that overshoots and falls back through the mode
+    # change is timed to where it settles.
+    rise = settled_reach(time, vout, 0.9 * output, "vout")
+
+    _, window_vout = restrict(time, vout, start, stop)
+    return {
+        "pce": _Power(wave).pce(start, stop),
+        "vce": 100 * output / amplitude,
+        "reverse_pct": 100 * reverse / forward,
+        "t90_us": rise * 1e6,
+        "vout": output,
+        "ripple_mv": 1000 * float(window_vout.max() - window_vout.min()),
+    }, (start, stop)
+
+
 def rectify(directory, periods=20):
     path = Path(directory) / "rectify.dat"
     wave = read_waveform(path, POWER_COLUMNS + ("flag",))
     with _blame(path):
-        time = wave.time
-        vout = wave["vout"]
-        start, stop = last_periods(time[0], time[-1], periods)
+        figures, window = _settled_power(path, wave, periods)
+        _, window_vout = restrict(wave.time, wave["vout"], *window)
+        _, window_flag = restrict(wave.time, wave["flag"], *window)
+        figures["flag_low"] = int(bool((window_flag < 0.4 * window_vout).all()))
+        return figures
 
-        output = mean(time, vout, start, stop)
-        amplitude = mean(time, wave["amplitude"], start, stop)
-        if amplitude <= 0:
-            raise MeasureError(f"the mean amplitude over the window is not positive ({amplitude:.4g} V)")
-        if output <= 0:
-            raise MeasureError(f"the mean vout over the window is not positive ({output:.4g} V)")
 
-        forward, reverse = charges(time, wave["i_out"], start, stop)
-        if forward <= 0:
-            raise MeasureError("i_out carries no forward charge in the window")
-
-        # The last entry, so that a start-up that overshoots and falls back through the mode
-        # change is timed to where it settles.
-        rise = settled_reach(time, vout, 0.9 * output, "vout")
-
-        _, window_vout = restrict(time, vout, start, stop)
-        _, window_flag = restrict(time, wave["flag"], start, stop)
-        return {
-            "pce": _Power(wave).pce(start, stop),
-            "vce": 100 * output / amplitude,
-            "reverse_pct": 100 * reverse / forward,
-            "t90_us": rise * 1e6,
-            "vout": output,
-            "ripple_mv": 1000 * float(window_vout.max() - window_vout.min()),
-            "flag_low": int(bool((window_flag < 0.4 * window_vout).all())),
-        }
+def core(directory, periods=20):
+    path = Path(directory) / "core.dat"
+    wave = read_waveform(path, POWER_COLUMNS)
+    with _blame(path):
+        return _settled_power(path, wave, periods)[0]
 
 
 # modes
@@ -382,6 +395,7 @@ def fall(directory, periods=20):
 
 BENCHES = {
     "rectify": rectify,
+    "core": core,
     "modes": modes,
     "sweep": sweep,
     "idle": idle,

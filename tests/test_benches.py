@@ -11,7 +11,7 @@ import pytest
 
 from measure import MeasureError
 from measure.__main__ import main
-from measure.benches import detector, fall, idle, modes, rectify, sweep
+from measure.benches import core, detector, fall, idle, modes, rectify, sweep
 from measure.metrics import PERIOD
 
 OMEGA = 2 * math.pi / PERIOD
@@ -642,3 +642,28 @@ def test_fall_missing_well_column(tmp_path, capsys):
     with pytest.raises(MeasureError, match="missing column well"):
         fall(tmp_path)
     assert main(["fall", "--dir", str(tmp_path)]) != 0
+
+
+# core
+
+def test_core_power_figures(tmp_path):
+    time = time_axis(3e-6, PERIOD / 50)
+    columns = power_columns(time, 0.6, 1.2e-3, 0.85, 1e-3)
+    del columns["flag"]
+    write_dat(tmp_path / "core.dat", time, columns)
+
+    figures = core(tmp_path)
+
+    assert figures["pce"] == pytest.approx(100 * 0.6 * 1.2e-3 / 1e-3, rel=1e-6)
+    assert figures["vce"] == pytest.approx(100 * 0.6 / 0.85, rel=1e-6)
+    assert "flag_low" not in figures
+
+
+def test_core_missing_current(tmp_path):
+    time = time_axis(3e-6, PERIOD / 50)
+    columns = power_columns(time, 0.6, 1.2e-3, 0.85, 1e-3)
+    del columns["i_out"]
+    write_dat(tmp_path / "core.dat", time, columns)
+
+    with pytest.raises(MeasureError, match="missing column i_out"):
+        core(tmp_path)

@@ -6,7 +6,7 @@ vsense supply vout 0
 
 xdetector vout det cross 0 detector
 xcontrol det force_cross force_boot boot cross flag vout 0 mode_control
-xswitch vout vout boot cross well_switch 0 output_switch
+xswitch vout vout boot cross well_switch gate 0 output_switch
 xwell_p vout 0 well_p 0 dbb
 xwell_n vout 0 well_n 0 dbb
 xwell_switch vout 0 well_switch 0 dbb

@@ -14,13 +14,13 @@ cflag flag 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf_p) v(rf_n) v(vout) v(amplitude) v(flag) v(force_cross) v(force_boot) v(xdut.xcore.xswitch.gate)
+save v(rf_p) v(rf_n) v(vout) v(amplitude) v(flag) v(force_cross) v(force_boot) v(xdut.xcore.gate)
 save v.xcoil.vsense_p#branch v.xcoil.vsense_n#branch v.xload.vsense#branch
 tran 0.2n 52u 0 0.2n
 let i_p = v.xcoil.vsense_p#branch
 let i_n = v.xcoil.vsense_n#branch
 let i_out = v.xload.vsense#branch
-let gate = v(xdut.xcore.xswitch.gate)
+let gate = v(xdut.xcore.gate)
 wrdata modes.dat rf_p rf_n i_p i_n vout i_out amplitude gate flag force_cross force_boot
 .endc
 .end

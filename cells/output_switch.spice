@@ -1,7 +1,7 @@
 * Output PMOS with its bootstrap diode, bias and mode switches
 * Junctions: ad = as = 0.29*W um2 and pd = ps = 2*W + 0.58*nf um, for W in nf fingers
 
-.subckt output_switch vx vout boot cross well vss
+.subckt output_switch vx vout boot cross well gate vss
 
 * M5 output switch, 2400 um in six blocks
 * L = 0.5 um keeps the bootstrapped reverse leak down at ff_hot. The forward body bias of its

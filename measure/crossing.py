@@ -56,6 +56,38 @@ def forced_crossing(points):
     raise MeasureError("forced boot never overtakes forced cross between the amplitudes given")
 
 
+AUTO_MARGIN = 5
+
+
+def windows(points, rising):
+    """The windows that the rows leave for the rising and the falling transition, in vout.
+
+    points: (amplitude, pce_cross, pce_boot, vout_cross, vout_boot), in rising amplitude, the
+    first at 0.7 V peak, where the flag must be low. The rising transition must lie above the
+    cross-coupled vout wherever forced boot is more than AUTO_MARGIN points worse, and below it
+    wherever forced cross is. The falling one must lie above the bootstrapped vout wherever boot
+    is more than AUTO_MARGIN points worse, and below the bootstrapped vout at the amplitude where
+    the rising transition is reached.
+    """
+    for low, high in zip(points, points[1:]):
+        if high[0] <= low[0] or high[3] <= low[3]:
+            raise MeasureError("amplitudes and the cross-coupled vout must rise")
+    boot_worse = [point for point in points if point[2] < point[1] - AUTO_MARGIN]
+    cross_worse = [point for point in points if point[1] < point[2] - AUTO_MARGIN]
+    rising_low = max([points[0][3]] + [point[3] for point in boot_worse])
+    rising_high = min([point[3] for point in cross_worse], default=float("inf"))
+    falling_low = max([points[0][4]] + [point[4] for point in boot_worse])
+
+    for low, high in zip(points, points[1:]):
+        if low[3] <= rising <= high[3]:
+            share = (rising - low[3]) / (high[3] - low[3])
+            falling_high = low[4] + share * (high[4] - low[4])
+            break
+    else:
+        raise MeasureError(f"the rising transition {rising:.3g} V is outside the cross-coupled vout")
+    return (rising_low, rising_high), (falling_low, falling_high)
+
+
 def tables(run):
     run = Path(run)
     curves = {}
@@ -76,16 +108,17 @@ def tables(run):
             cells += [f"{cross:.1f}", f"{boot:.1f}", f"{auto:.1f}"]
         lines.append("| " + " | ".join(cells) + " |")
 
-    lines += ["", "| Corner | Crossing (V peak) | PCE there (%) | vout, cross (V) | vout, boot (V) "
-              "| V_T rising (V) | V_T falling (V) | V_T less crossing (V) |", "|---" * 8 + "|"]
+    lines += ["", "| Corner | Crossing (V peak) | PCE there (%) | V_T rising (V) | Window (V) "
+              "| V_T falling (V) | Window (V) |", "|---" * 7 + "|"]
     for corner in CORNERS:
         points = [(float(amplitude), *(curves[corner, amplitude][index] for index in (0, 1, 3, 4)))
                   for amplitude in AMPLITUDES]
-        amplitude, pce, vout_cross, vout_boot = forced_crossing(points)
+        amplitude, pce, _, _ = forced_crossing(points)
         path = run / "spec" / "sweep" / corner / "post.log"
         rising, falling = need(read_figures(path), ("vt_up", "vt_down"), path)
-        lines.append(f"| {corner} | {amplitude:.2f} | {pce:.0f} | {vout_cross:.2f} | {vout_boot:.2f} "
-                     f"| {rising:.2f} | {falling:.2f} | {rising - vout_cross:+.2f} |")
+        (rising_low, rising_high), (falling_low, falling_high) = windows(points, rising)
+        lines.append(f"| {corner} | {amplitude:.2f} | {pce:.0f} | {rising:.3f} | {rising_low:.3f} to {rising_high:.3f} "
+                     f"| {falling:.3f} | {falling_low:.3f} to {falling_high:.3f} |")
     return "\n".join(lines)
 
 

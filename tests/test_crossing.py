@@ -3,7 +3,7 @@
 import pytest
 
 from measure import MeasureError
-from measure.crossing import AMPLITUDES, CORNERS, forced_crossing, main, read_figures, tables
+from measure.crossing import AMPLITUDES, CORNERS, forced_crossing, main, read_figures, tables, windows
 
 
 def test_crossing_unequal_leads():
@@ -68,7 +68,7 @@ def test_tables_known_answer(tmp_path):
     text = tables(tmp_path)
 
     assert "| 0.7 | 85.0 | 55.0 | 84.0 |" in text
-    assert "| tt | 1.00 | 70 | 0.65 | 0.55 | 0.80 | 0.60 | +0.15 |" in text
+    assert "| tt | 1.00 | 70 | 0.800 | 0.600 to 0.700 | 0.600 | 0.500 to 0.700 |" in text
 
 
 def test_tables_missing_sweep_fails(tmp_path, capsys):
@@ -98,3 +98,43 @@ def test_garbled_figures_fail(tmp_path, text):
 def test_missing_figures_fail(tmp_path):
     with pytest.raises(MeasureError):
         read_figures(tmp_path / "post.log")
+
+
+def test_windows_known_answer():
+    # boot 8 points worse at 0.7 V, within 5 at 0.9 V, cross 7 points worse at 1.1 V
+    points = [(0.7, 80, 72, 0.50, 0.35), (0.9, 72, 70, 0.62, 0.55), (1.1, 64, 71, 0.72, 0.70)]
+
+    rising, falling = windows(points, 0.67)
+
+    assert rising == pytest.approx((0.50, 0.72))
+    assert falling == pytest.approx((0.35, 0.625))
+
+
+def test_windows_boot_worse_at_higher_amplitude_raises_floor():
+    points = [(0.7, 80, 72, 0.50, 0.35), (0.9, 80, 60, 0.62, 0.45), (1.1, 64, 71, 0.72, 0.70)]
+
+    rising, falling = windows(points, 0.70)
+
+    assert rising[0] == pytest.approx(0.62)
+    assert falling[0] == pytest.approx(0.45)
+
+
+def test_windows_without_a_cross_worse_amplitude_have_no_ceiling():
+    points = [(0.7, 80, 72, 0.50, 0.35), (0.9, 72, 70, 0.62, 0.55)]
+
+    assert windows(points, 0.55)[0][1] == float("inf")
+
+
+@pytest.mark.parametrize("rising", [0.40, 0.80])
+def test_windows_rising_outside_curve_fails(rising):
+    points = [(0.7, 80, 72, 0.50, 0.35), (0.9, 72, 70, 0.62, 0.55)]
+
+    with pytest.raises(MeasureError, match="outside the cross-coupled vout"):
+        windows(points, rising)
+
+
+def test_windows_swapped_amplitudes_fail():
+    points = [(0.9, 72, 70, 0.62, 0.55), (0.7, 80, 72, 0.50, 0.35)]
+
+    with pytest.raises(MeasureError, match="must rise"):
+        windows(points, 0.55)

@@ -70,7 +70,7 @@ xr1_60 divider_59 tap vss sky130_fd_pr__res_high_po_0p35 l=10
 xr2 tap vss vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * Gate filter of M7
-* Cf holds the gate to vout at the carrier, so the ripple of vout reaches M7 about 25 times
+* Cf holds the gate to vout at the carrier, so the ripple of vout reaches M7 about 45 times
 * smaller. After a fall of vout Cf also drags the gate below ground, which holds det high until Rf
 * lets go, so the time constant is kept short.
 xrf tap gate vss sky130_fd_pr__res_high_po_0p35 l=185 $ 170 kohm, 0.3 us with Cf

@@ -56,8 +56,8 @@ fix that went into the design and the test or run in this project that covers it
      - Hysteresis above the mode-change step plus ripple at every corner. The 150 mV of the plan
        does not fit at ff_hot, where the window for the falling transition is only 0.39 to 0.45 V
        of vout (see 16). The detector now switches R3 and not R2, which gives about 125 mV on the
-       detector testbench ramp and 89 mV on a slow ramp at ff_hot, against a mode-change step of
-       26 to 41 mV there (see 19).
+       detector testbench ramp at ff_hot (records/mismatch.md, 141 to 163 mV over 30 samples),
+       against a mode-change dip of at most 35 mV (see 19).
      - row mode_stability at every corner (sweep bench, vt_up and vt_down), row mode_edge_droop
    * - 6
      - The rows the specification holds to the extracted layout would be judged on the
@@ -119,8 +119,8 @@ locked row at the three corners. Each is now settled by the second design, as th
        2.5 % budgeted, so 1 point is left for mismatch and extraction.
      - moderate
      - M5 narrowed to 2400 um, so W5/W6 = 10. A 3 Mohm I6 string was tried and gave less (3.9 %
-       against 4.7 % with the well sinks). Forced boot at ff_hot and 1.8 V peak now gives 2.8 %,
-       and the rectify testbench 2.75 %.
+       against 4.7 % with 1 Mohm well sinks). The rectify testbench on the extracted core now
+       gives 3.2 % at ff_hot.
      - row reverse_180 at ff_hot (rectify)
    * - 11
      - I6 is 1.31 uA at ff_hot with the resistors low, over its 1 uA budget, which adds to 10.
@@ -132,7 +132,9 @@ locked row at the three corners. Each is now settled by the second design, as th
      - Start-up at ss_cold and 0.7 V peak takes 5.5 us against the 5 us budget (the limit is
        20 us).
      - minor
-     - The well sinks of 14 give M5 forward body bias at start-up, which brings start-up to 3.3 us.
+     - The well sinks of 14 give M5 forward body bias at start-up. Start-up there is 5.1 us on the
+       extracted core, against the 5 us budget and the 20 us limit. The budget is not met, and the
+       limit is.
      - row startup_070 at ss_cold (rectify)
    * - 13
      - With R2b shorted in bootstrapped mode, the pole of the divider with the 1 pF MIM moves
@@ -140,9 +142,10 @@ locked row at the three corners. Each is now settled by the second design, as th
        The detector testbench ramps a clean vout, so its falling V_T leaves this out. Found by
        hand calculation and not simulated.
      - minor
-     - The divider is no longer switched (see 16), and the gate of M7 has its own filter, 460 kohm
-       from the divider tap and 1.8 pF to vout. A probe run of the rectifier at ff_hot and 0.85 V
-       peak gave 0.5 mV peak to peak on the source-gate voltage of M7 with 25 mV on vout.
+     - The divider is no longer switched (see 16), and the gate of M7 has its own filter, now
+       170 kohm from the divider tap and 1.8 pF to vout. A probe run of the rectifier at ff_hot and
+       0.85 V peak (schematic) gave 0.55 mV peak to peak on the source-gate voltage of M7 with
+       25 mV on vout, most of the ripple being at twice the carrier.
      - row mode_stability and the falling transition vt_down of the sweep testbench, which runs
        with the real ripple
 
@@ -173,24 +176,26 @@ output power at 0.7 V peak.
        keeps its history. After 8 us at 1.8 V peak it stayed at 0.51 to 0.53 V with vout at
        0.34 V, and automatic mode gave 55.8 % against 73.4 % in forced cross.
      - serious
-     - A 1 Mohm sink from each well to ground. Where the PMOS of the cell can't switch, the well
-       settles at a defined forward body bias whatever came before. The fall testbench at ss_cold
-       now gives the well of M5 0.45 V below vout, where the first design gave 0.12 V above it.
+     - A sink from each well to ground, 2 Mohm in the end (see failures). Where the PMOS of the
+       cell can't switch, the well settles at a defined forward body bias whatever came before.
+       The fall testbench at ss_cold now gives the well of M5 0.22 V below vout (extracted core),
+       where the first design gave 0.12 V above it.
      - row well_after_fall at every corner (fall testbench); row auto_vs_best at ss_cold (modes,
        after a spell at 1.8 V); planted fault well_sink_looped
    * - 15
      - After the same step the mode control, supplied by vout at 0.34 V, took more than 14 us to
        raise cross and 13 us to drop the flag.
      - serious
-     - With the well sinks vout settles at 0.48 V after the fall at ss_cold, where the logic
-       runs. cross returns 4.0 us after the step and the flag falls after 2.7 us (fall testbench,
-       ss_cold). The first design gave more than 8 us for cross on the same testbench.
+     - With the well sinks vout settles near 0.45 V after the fall at ss_cold, where the logic
+       runs, and the return path of the logic was widened. cross returns 3.8 us after the step
+       and the flag falls after 2.6 us (fall testbench, ss_cold, extracted core). The first design
+       gave more than 8 us for cross on the same testbench.
      - rows cross_after_fall and flag_after_fall at every corner (fall testbench)
    * - 16
      - At ff_hot the rising transition (0.49 V) sat on the cross-coupled vout at 0.7 V peak, so the
        flag was high at 0.7 V, and the 77 mV hysteresis on the ramp gave 29 mode changes.
      - serious
-     - M7 trips at about 2.5 uA (R3a = 140 kohm), where the corner ratio of its source-gate
+     - M7 trips at about 3 uA (R3a = 115 kohm), where the corner ratio of its source-gate
        voltage is 1.5 instead of 1.9, and the divider only trims (k = 61/60). Hysteresis comes
        from R3b, which M8 shorts while cross is high. The windows and transitions at each corner
        are in the README's crossing table.
@@ -200,8 +205,8 @@ output power at 0.7 V peak.
      - reverse_180 was 4.0 % at ff_hot against 5 %, and function 55.8 % at ss_cold against 55 %,
        before the extraction adds capacitance.
      - moderate
-     - See 10 and 14. On the schematic, reverse_180 is 2.75 % at ff_hot and function is at least
-       62.9 % at every corner.
+     - See 10 and 14. On the extracted core, reverse_180 is 3.2 % at ff_hot (1.8 points of margin)
+       and function is at least 62.0 % at every corner (7 points).
      - rows reverse_180 and function at every corner
    * - 18
      - The pending list named the model and the layout but not the datasheet or the planted
@@ -216,8 +221,9 @@ output power at 0.7 V peak.
        The mode-edge step there is 26 to 41 mV, so nothing fails.
      - minor
      - The hysteresis budget is read as static hysteresis of at least twice the mode-edge step,
-       and mode_edge_droop is tightened from 75 to 40 mV to keep its meaning. The detector
-       figures in the README say that they come from the testbench ramp.
+       and mode_edge_droop is tightened from 75 to 40 mV to keep its meaning. The gate filter went
+       from 0.8 to 0.3 us, which cuts the lag, and M7 trips at a higher current (see failures).
+       The detector figures in the README say that they come from the testbench ramp.
      - row mode_edge_droop at every corner (modes); row mode_stability (sweep)
    * - 20
      - Comments in output_switch still gave 3600 um for M5 and W5/W6 = 15, and the plan's port

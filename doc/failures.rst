@@ -96,8 +96,44 @@ divider was lengthened to stay under 5 uA in that state.
 because the measurement caught the flag settling at start-up. The measurement now takes the
 first rising flag edge and the next falling one, and the ramp starts at 0.5 V.
 
+**The detector tripped every 10 us at ff with high resistors and 0.7 V peak.** The first run of
+the crossings gave a start-up of 23 us there. A probe run of the rectifier at ff, 85 C, resistors
+and capacitors high, saving det, the gate of M7 and the nodes of the Schmitt input, showed det
+at 0.40 V with vout at 0.487 V, so M7 was already conducting most of its trip current, and the
+Schmitt output drifted down until it flipped. The static transition there was 0.49 V, on the
+cross-coupled vout. The detector testbench had read 0.52 V, because its ramp ran ahead of the
+0.8 us gate filter. M7 now trips at a higher current (R3a from 140 to 115 kohm, and W/L kept at
+4 with 64 um2 of gate), which lifts the fast corners more than the slow one, the gate filter
+went to 0.3 us, and a slow ramp of the detector testbench (2.25 mV/us) gave 0.526 V there.
+
+**Reverse charge of 8.5 % at ss with low resistors and capacitors, 1.8 V peak.** A probe run
+saving the well of M5 showed it at 0.91 V with vout at 1.28 V in the bootstrapped mode. At ss and
+0 C the PMOS of the body-bias cell barely switch even at 1.8 V peak, so the 1 Mohm sink held the
+well 0.37 V forward and M5 leaked backward while it blocked. A sink to boot removed the leak but
+left the well at vout with the logic asleep after a fall, and cross returned only after 8 us.
+Wider body-bias PMOS (4 um) gave 1.6 % but a return of 5.8 us. The sink went to 2 Mohm (2.2 %),
+and the return path of the mode control was widened to get the return back (next failure).
+
+**The core simulated 35 to 40 times slower once extracted.** Magic extracts each finger as a
+transistor of its own, 1560 in all, and a rectify run at tt took 898 s for 5 us against 23 s on
+the schematic, so the testbenches of the whole rectifier could not run in CI on the layout.
+layout/fingers.py now merges the parallel fingers of Magic's netlist into 17 transistors, and
+the core's row agrees with Magic's own netlist within 0.15 points.
+
+**The gate of M5 could not be probed on the extracted core.** Magic names the nets inside a
+block after the flattened schematic (xswitch_gate), so the modes testbench lost its probe of the
+gate of M5 and stopped. The gate is now a port of output_switch, and the core names it gate.
+
 Mode control
 ------------
+
+**The return to cross after a fall took 4 to 8 us at ss_cold.** A probe run of the rectifier at
+ss_cold, 1.8 V peak and then 0.7 V, saving each node of the path from det to cross, showed that
+each NMOS pull-down stage took 1.5 to 3 us at 0.35 V of vout, and that the gate filter of M7 held
+det high for 1.5 us, because Cf dragged the gate 0.6 V below ground with the fall of vout. The
+pull-downs of that path went from 1 to 4 um, its PMOS pairs from 2 to 4 um and the cross driver
+from 8 to 16 um, and the filter to 0.3 us. With the 1 Mohm sink the return went from 4.0 to
+2.4 us, and with the 2 Mohm sink it is 3.8 us (fall testbench, ss_cold, extracted core).
 
 **Break delay grew fourfold at low vout.** An lvt inverter as the delay's threshold stage trips
 near the nfet threshold, so the delay went from 24 ns at 1.3 V to 104 ns at 0.5 V. A weak

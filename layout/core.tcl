@@ -1,14 +1,4 @@
-# Layout of the Nourish-Bridge core, drawn from the kit's device generators.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# writes build/layout/core.mag with its subcells and build/layout/core.gds.
-#
-# Floorplan, from the bottom: vss header; M3 | M4 (nfet), well sinks beside; rf_p | rf_n headers with
-# the gate lines; M1 | M2 (pfet, wells well_p, well_n); vx header; M5 (well_switch), its sink on the
-# left, M6, series PMOS, pull-down and I6 on the right; vout header; C1; boot hold; detector row.
-# Each device group is a grid of blocks, one block an instance of cells/*.spice. In a block the
-# source/drain columns alternate between two nets: m1 and m2 on every column, the columns of one
-# net running up to a bus and the others down to the next. Buses are m2 + m3, rows share them.
-# Vertical m4 straps over the group take each net's buses to its header (m4 + m5).
+# Nourish-Bridge core from the kit's device generators, run by make layout
 
 # Device sizes as in cells/*.spice; w is one finger
 set bridge_p  {w 10 l 0.5 nf 40}  ;# M1, M2 (bridge.spice: w=400 nf=40)
@@ -190,6 +180,13 @@ proc group {device pars rows cols x0 y0 ya yb low mirror} {
 }
 
 # ---------------------------------------------------------------- floorplan
+# From the bottom: vss header; M3 | M4 (nfet), well sinks beside; rf_p | rf_n headers with
+# the gate lines; M1 | M2 (pfet, wells well_p, well_n); vx header; M5 (well_switch), its sink on the
+# left, M6, series PMOS, pull-down and I6 on the right; vout header; C1; boot hold; detector row.
+# Each device group is a grid of blocks, one block an instance of cells/*.spice. In a block the
+# source/drain columns alternate between two nets: m1 and m2 on every column, the columns of one
+# net running up to a bus and the others down to the next. Buses are m2 + m3, rows share them.
+# Vertical m4 straps over the group take each net's buses to its header (m4 + m5).
 load core
 snap internal
 set pcell [gen sky130_fd_pr__pfet_01v8_lvt $bridge_p]

@@ -26,96 +26,195 @@ on a wide-harvesting-range CMOS rectifier with a fully cross-coupled and a boots
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/rectifier.toml` (configuration
-signoff/rectifier.toml, kind models) on the schematics of all five leaf blocks, with junction
-areas, the PDK's res_high_po and cap_mim_m3_1 and estimated wire loads. The testbench of each
-row is named. The typical column is at 27 C, and the worst column is the worst of tt, ss_cold
-(0 C) and ff_hot (85 C). Nothing here is from an extracted layout or from a model, because
-neither exists yet.
+Every figure in this table comes from one run of `signoff run signoff/rectifier.toml` by
+`.ci/run` on a fresh clone of the design as committed here (2026-12-23), in which every
+testbench of the whole rectifier simulates the **extracted core** (the layout of layout/core.tcl,
+C-only extraction by Magic, fingers merged) with mode_control as a **schematic**. The idle and
+detector rows come from testbenches that instantiate blocks on their own, and those are
+**schematics**. The typical column is at 27 C, and the worst column is the worst of tt, ss_cold
+(0 C) and ff_hot (85 C). The sign-off tool prints "met on the schematic" for these rows because
+mode_control, the one block that is not drawn, takes part in each of them.
 
 | Row | Limit | Testbench | tt | Worst corner | Status |
 |---|---|---|---|---|---|
-| PCE at 0.85 V peak | at least 55 % | rectify | 75.9 % | 63.3 % (ff_hot) | met |
-| PCE at 1.8 V peak | at least 60 % | rectify | 77.8 % | 75.0 % (ff_hot) | met |
-| VCE at 0.7 V peak | at least 35 % | rectify | 72.7 % | 63.2 % (ff_hot) | met |
-| automatic less the better forced mode, 0.7 to 1.8 V peak | at least -5 points | modes | -1.8 | -17.6 (ss_cold, 0.7 V) | pending |
-| reverse charge at 1.8 V peak | at most 5 % | rectify | 2.2 % | 4.0 % (ff_hot) | met |
-| start-up to 90 % at 0.7 V peak | at most 20 us | rectify | 0.36 us | 5.5 us (ss_cold) | met |
-| start-up to 90 % at 1.8 V peak | at most 20 us | rectify | 0.06 us | 0.06 us (tt) | met |
-| mode changes on a 0.7 to 1.8 to 0.7 V ramp | exactly 2 | sweep | 2 | 29 (ff_hot) | pending |
-| automatic-mode PCE, 0.7 to 1.8 V peak, typical | at least 55 % | modes | 69.9 % | | met |
-| automatic-mode PCE, 0.7 to 1.8 V peak | at least 55 % | modes | 69.9 % | 55.8 % (ss_cold, 0.7 V) | met |
-| detector and body-bias current at 1.3 V | at most 20 uA | idle | 8.8 uA | | met |
-| transition under mismatch, one sigma of 30 samples | at most 0.05 V | detector | 4.1 mV | | met |
+| PCE at 0.85 V peak | at least 55 % | rectify | 74.9 % | 60.7 % (ff_hot) | met |
+| PCE at 1.8 V peak | at least 60 % | rectify | 77.3 % | 74.2 % (ff_hot) | met |
+| VCE at 0.7 V peak | at least 35 % | rectify | 72.5 % | 68.3 % (ss_cold) | met |
+| automatic less the better forced mode, 0.7 to 1.8 V peak | at least -5 points | modes | -0.8 | -4.5 (ss_cold, 1.1 V) | met |
+| reverse charge at 1.8 V peak | at most 5 % | rectify | 2.1 % | 3.2 % (ff_hot) | met |
+| start-up to 90 % at 0.7 V peak | at most 20 us | rectify | 0.42 us | 5.1 us (ss_cold) | met |
+| start-up to 90 % at 1.8 V peak, through the mode change | at most 20 us | rectify | 0.71 us | 1.0 us (ss_cold) | met |
+| mode changes on a 0.7 to 1.8 to 0.7 V ramp | exactly 2 | sweep | 2 | 2 | met |
+| automatic-mode PCE, 0.7 to 1.8 V peak, typical | at least 55 % | modes | 71.5 % | | met |
+| automatic-mode PCE, 0.7 to 1.8 V peak | at least 55 % | modes | 71.5 % | 62.0 % (ff_hot, 0.9 V) | met |
+| detector and body-bias current at 1.3 V (schematic) | at most 20 uA | idle | 11.2 uA | | met |
+| transition under mismatch, one sigma of 30 samples (schematic) | at most 0.05 V | detector | 3.8 mV | | met |
 | model PCE against the transistors | at most 3 points | model | | | not built |
-| automatic-mode PCE at 1.3 V peak (stretch) | at least 70 % | modes | 72.6 % | | met |
+| automatic-mode PCE at 1.3 V peak (stretch) | at least 70 % | modes | 73.2 % | | met |
 | gate of M5 in forced cross, 1.8 V peak | within 0.1 V of ground | modes | 0.00 V | 0.00 V | met |
-| vout less gate of M5 in forced boot, 1.8 V peak | 0 to 0.7 V | modes | 0.23 V | 0.05 V (ff_hot) | met |
-| gate of M5 in forced boot, 0.9 V peak | at least 0.1 V | modes | 0.34 V | 0.23 V (ss_cold) | met |
-| flag low at 0.7 V peak on the ramp | low | sweep | low | high (ff_hot) | pending |
+| vout less gate of M5 in forced boot, 1.8 V peak | 0 to 0.7 V | modes | 0.22 V | 0.05 V (ff_hot) | met |
+| gate of M5 in forced boot, 0.9 V peak | at least 0.1 V | modes | 0.36 V | 0.27 V (ss_cold) | met |
+| flag low at 0.7 V peak on the ramp | low | sweep | low | low | met |
+| flag low at 0.7 V peak after start-up | low | rectify | low | low | met |
 | flag high at 1.8 V peak on the ramp | high | sweep | high | high | met |
-| dip of vout at a mode change | at most 75 mV | modes | 31 mV | 33 mV (ss_cold) | met |
+| dip of vout at a mode change | at most 40 mV | modes | 33 mV | 35 mV (ss_cold, 1.8 V) | met |
+| well of M5 less vout, 8 us after a fall from 1.8 to 0.7 V peak | at most 0 V | fall | -0.25 V | -0.09 V (ff_hot) | met |
+| cross back high after that fall | at most 6 us | fall | 1.5 us | 3.8 us (ss_cold) | met |
+| flag low after that fall | at most 6 us | fall | 1.3 us | 2.6 us (ss_cold) | met |
 
-The last six rows are the project's own. Five of them make sure that each test pin really
-forces its mode and that the flag has the right sense, which the locked rows alone would not
-notice. The last holds the dip of vout at a mode change to half the planned hysteresis. The
-idle testbench counts the mode control and the bias of M6 along with the detector and the
-body-bias cells, so its figure is a little above what the specification asks about.
+The rows after the stretch row are the project's own. Three make sure that each test pin
+really forces its mode, three that the flag has the right sense, which the locked rows alone
+would not notice. The droop row holds the dip of vout at a mode change to half of the least
+static hysteresis. The last three catch a well that remembers a high amplitude and a mode
+control that can't leave the bootstrapped state after a fall. The idle testbench counts the
+mode control and the bias of M6 along with the detector and the body-bias cells, so its figure
+is a little above what the specification asks about.
+
+The thinnest margin is automatic mode at ss_cold and 1.1 V peak (-4.5 points). There the rising
+transition (0.82 V of vout) lies above the cross-coupled vout (0.77 V), so automatic mode stays
+cross-coupled while forced boot is 4.4 points better. A lower transition at ss_cold would pull
+the transition at ff_hot under the cross-coupled vout at 0.7 V peak, where the flag must be low.
+
+`signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS
+and its row on the core alone: forced cross-coupled PCE at 0.85 V peak, at least 55 %, gives
+74.8 % (tt), 82.6 % (ss_cold) and 58.2 % (ff_hot) on the extracted core, merged.
 
 ### Forced-mode PCE and the transition
 
 The modes testbench runs each amplitude in automatic mode from zero, then forced cross-coupled,
 then forced bootstrapped, then in automatic mode again after settling at 1.8 V peak. The
-automatic figure is the worse of the two automatic runs. PCE in %, from the same run. Both
-tables are printed by `python3 -m measure.crossing build/signoff/rectifier` (or `make tables`)
-from the figures that run leaves, and are copied here unchanged.
+automatic figure is the worse of the two automatic runs. PCE in %, extracted core, from the
+same run. Both tables are printed by `python3 -m measure.crossing build/signoff/rectifier` (or
+`make tables`) from the figures that run leaves, and are copied here unchanged.
 
 | Amplitude (V peak) | tt cross | tt boot | tt auto | ss_cold cross | ss_cold boot | ss_cold auto | ff_hot cross | ff_hot boot | ff_hot auto |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.7 | 81.8 | 53.7 | 80.9 | 73.4 | 50.2 | 55.8 | 66.1 | 59.1 | 64.6 |
-| 0.9 | 73.3 | 67.1 | 73.1 | 82.0 | 70.2 | 81.5 | 56.6 | 64.5 | 64.4 |
-| 1.1 | 64.3 | 71.7 | 69.9 | 73.4 | 76.0 | 73.2 | 51.8 | 68.2 | 68.0 |
-| 1.3 | 58.5 | 72.8 | 72.6 | 65.9 | 77.9 | 72.7 | 50.1 | 70.8 | 70.7 |
-| 1.5 | 56.1 | 75.2 | 75.2 | 60.8 | 78.0 | 75.9 | 48.9 | 72.8 | 72.7 |
-| 1.8 | 54.3 | 77.9 | 77.8 | 57.7 | 78.6 | 78.6 | 47.2 | 75.1 | 75.0 |
+| 0.7 | 81.3 | 51.2 | 80.9 | 78.4 | 47.7 | 76.8 | 65.4 | 56.4 | 65.4 |
+| 0.9 | 72.2 | 69.6 | 72.2 | 81.2 | 75.3 | 81.0 | 55.8 | 62.1 | 62.0 |
+| 1.1 | 63.1 | 72.4 | 71.5 | 72.2 | 76.6 | 72.1 | 50.7 | 66.3 | 66.2 |
+| 1.3 | 57.3 | 73.3 | 73.2 | 64.5 | 77.1 | 77.2 | 48.7 | 69.4 | 69.3 |
+| 1.5 | 54.7 | 74.8 | 74.8 | 59.5 | 78.8 | 78.9 | 47.3 | 71.7 | 71.6 |
+| 1.8 | 52.5 | 77.3 | 77.3 | 56.3 | 78.9 | 78.9 | 45.5 | 74.3 | 74.2 |
 
-The crossing of the two forced-mode curves, interpolated between the listed amplitudes, and
-the transition of the detector (vt_up and vt_down of the sweep testbench, from the same run):
+The second table gives the crossing of the two forced-mode curves, interpolated between the
+listed amplitudes, the transitions of the detector on the ramp of the sweep testbench, and the
+window that the rows leave for each. The rising transition must lie above the cross-coupled
+vout at 0.7 V peak (where the flag must be low) and at every listed amplitude where forced boot
+is more than 5 points worse, and below the cross-coupled vout at every amplitude where forced
+cross is. The falling transition must lie above the bootstrapped vout at 0.7 V peak and wherever
+boot is more than 5 points worse, and below the bootstrapped vout at the amplitude where the
+rising transition is reached, so that the mode change does not undo itself.
 
-| Corner | Crossing (V peak) | PCE there (%) | vout, cross (V) | vout, boot (V) | V_T rising (V) | V_T falling (V) | V_T less crossing (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.99 | 69 | 0.68 | 0.60 | 0.68 | 0.56 | +0.00 |
-| ss_cold | 1.06 | 75 | 0.75 | 0.70 | 0.85 | 0.66 | +0.10 |
-| ff_hot | 0.79 | 62 | 0.54 | 0.45 | 0.49 | 0.41 | -0.05 |
+| Corner | Crossing (V peak) | PCE there (%) | V_T rising (V) | Window (V) | V_T falling (V) | Window (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.94 | 70 | 0.704 | 0.508 to 0.735 | 0.563 | 0.321 to 0.655 |
+| ss_cold | 1.01 | 76 | 0.821 | 0.660 to 0.861 | 0.671 | 0.593 to 0.843 |
+| ff_hot | 0.82 | 60 | 0.569 | 0.486 to 0.595 | 0.431 | 0.367 to 0.479 |
 
-The crossing moves by 0.21 V of vout over the corners, because it is set by the threshold of
-the low-threshold PMOS devices in the power path. V_T follows it within 0.1 V at each corner.
-On the ramp the hysteresis is 126 mV at tt and 184 mV at ss_cold, but only 77 mV at ff_hot,
-which is not enough there (see Status). Note that vout falls by 50 to 90 mV when the mode changes to
-bootstrapped at the crossing, so the hysteresis must exceed that step.
+Mismatch moves the rising transition by one sigma of 3.8 mV at tt (the row above), and of 2.5
+and 10.1 mV at ss_cold and ff_hot (records/mismatch.md, schematic). Three sigma fits each
+window except the upper edge of the rising window at ff_hot. There the worst of 30 samples reads
+0.606 V on the detector testbench's ramp, 11 mV above the cross-coupled vout at 0.9 V peak, so
+such a part would start up at 0.9 V peak in the cross-coupled mode, about 6 points below forced
+boot. The nominal part at every corner, which the locked rows judge, is inside its windows.
+
+### Records outside CI
+
+| Record | Command | What it holds |
+|---|---|---|
+| records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold and ff_hot (schematic): sigma and worst sample of both transitions and of the hysteresis |
+| records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, and ff with high ones (schematic), against the rows |
+
+Each record names its run, commit and verdict in its first lines, and is kept when it fails.
+The crossings pass every row. The first run of them, before the last change to the detector and
+the well sinks, did not: at ff with high resistors and 0.7 V peak the detector tripped every
+10 us and start-up read 23 us, and at ss with low resistors the reverse charge at 1.8 V peak was
+8.5 %. Both are in doc/failures.rst. The thinnest figures now are the return of cross after a
+fall at ff with high resistors (5.5 us against 6 us) and the rising transition at ss with low
+resistors (0.864 V), 3 mV above the upper edge of the ss_cold window. The forced-mode curves
+were not run at the crossings, so their own windows are not known.
 
 ## Getting started
 
-Two commands set up and check a fresh clone. The first runs the main job, the rectify and modes
-testbenches at the typical corner, and prints their figures. The second installs what the tests
-need (pytest and numpy, from PyPI, in a venv under build/), then runs the test command
-`make test`: the measurement tests with pytest and the whole sign-off,
-`signoff run signoff/rectifier.toml`.
+Two commands set up and check a fresh clone. The first draws and extracts the core, then runs
+the main job, the rectify and modes testbenches at the typical corner, and prints their
+figures. The second installs what the tests need (pytest and numpy, from PyPI, in a venv under
+build/), then runs the test command `make test`: the layout and its extraction, the tests of the
+measurement package and the finger merge with pytest, and the whole sign-off,
+`signoff run signoff/rectifier.toml` and `signoff run signoff/core.toml`.
 
 ```
 make
 .ci/run
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, the
-SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with numpy, GNU make and git. `signoff run`
-ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, and `.ci/run` prints that list and passes. SIGNOFF FAIL or
-ERROR fails CI.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
+Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with numpy, GNU
+make and git. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, and `.ci/run` prints that list
+and passes. SIGNOFF FAIL or ERROR fails CI.
 
 While designing, one testbench is run at one corner, for example
 `signoff sim signoff/rectifier.toml modes --corner tt --at vdd=1.1`. `make sweep CORNER=ff_hot`
-does the same for any testbench.
+does the same for any testbench. `--schematic` runs the core's schematics instead of its layout.
+
+## The extracted core in the testbenches
+
+`make extracted` draws the core (`make layout`), has Magic extract it with capacitance only
+(`signoff extract`, build/extracted/core.spice) and merges its parallel fingers into one
+transistor each with `layout/fingers.py` (build/extracted/core_merged.spice). Magic extracts
+each of the 1560 fingers as a transistor of its own, which made a testbench 35 to 40 times slower
+than the schematic. Merged, the core has 17 transistors with the summed widths, finger counts
+and junction areas of the drawn ones, and all of Magic's 784 wiring capacitors and its segmented
+resistors. Both configurations give this netlist to signoff as the core's `extracted` netlist,
+and signoff checks that it matches the schematic. On the row of signoff/core.toml the merged
+netlist and Magic's own agree within 0.15 points at every corner (Magic's own: 74.9, 82.6 and
+58.1 %, run once while the layout was drawn).
+
+To see what a testbench simulated, open `cells.spice` in its run folder, for example
+build/signoff/rectifier/spec/modes/tt_vdd_1.3/cells.spice. It begins with "core, extracted by
+the project", followed by the merged netlist and the schematic of mode_control. The detector and
+idle testbenches instantiate the detector, output_switch and dbb on their own, so they simulate
+those schematics. The nets between the core and mode_control carry estimated wiring capacitors
+in netlists/rectifier.spice.
+
+The resistance of the metal is not extracted. `make layout` prints the resistance of each power
+path from the sheet resistances and via counts instead, and fails above 0.5 ohm:
+
+| Path | Resistance (ohm) |
+|---|---|
+| rf_p to M1, rf_n to M2 | 0.277 |
+| rf_p to M3, rf_n to M4 | 0.317 |
+| vss to M3 and M4 | 0.261 |
+| vx from M1 and M2 to M5 | 0.429 |
+| vout from M5 to the pin | 0.351 |
+
+Each strap is counted at its full length, so these are upper bounds. The core measures
+198 x 450 um (89,074 um2), most of it the two 30 pF MIM arrays (doc/layout.png).
+
+## Run time
+
+The transient testbenches step at 0.2 ns. Against 0.1 ns, rectify moved PCE by 0.002 points at
+tt and 0.85 V peak, 0.06 points at ff_hot and 1.8 V, and 0.25 points at ss_cold and 0.7 V, and
+the reverse charge by at most 0.04 points. At 0.4 ns PCE at ss_cold moved by 1.2 points, so
+0.2 ns was kept. One rectify run takes about 95 s at 0.2 ns against 170 s at 0.1 ns (schematic,
+one core each, eight runs at once).
+
+| Testbench | Simulated | Runs in CI | Wall time of one run |
+|---|---|---|---|
+| rectify | 30 us | 9 | 106 s |
+| modes | 52 us | 18 | 159 s |
+| sweep | 105 us | 3 | 313 s |
+| fall | 12 us | 3 | 54 s |
+| detector | 82 us, detector and mode control | 30 | 5 s |
+| idle | 5 us | 1 | 3 s |
+| core | 4 us, core alone | 3 | 27 s |
+
+The times are of one `signoff sim` of each testbench at tt, all seven at once on eight cores
+(extracted core, or schematic for idle and detector).
+The run above took 15.5 minutes of wall time on eight cores: the layout and extraction under a minute,
+the rectifier's rows 680 s, its two planted faults 160 s, and the core's DRC, LVS, row and fault
+about 2 minutes.
 
 ## Pins
 
@@ -138,7 +237,21 @@ its 300 kohm poly pull-down, so an unconnected part runs in automatic mode.
 | 0 | 1 | forced bootstrapped | boot less V_SG of M6 |
 | 1 | 1 | forced bootstrapped | boot less V_SG of M6 |
 
-The flag reports the decision in every mode, so a forced mode can be checked against it.
+The flag reports the decision in every mode, so a forced mode can be checked against it. The
+hysteresis of the detector follows the mode in use, so in a forced mode the flag switches at
+that mode's transition.
+
+## Blocks
+
+| Block | Ports, in order | Contents |
+|---|---|---|
+| bridge | rf_p rf_n vx well_p well_n vss | M1, M2 (pfet_01v8_lvt, 3200/0.5 um), M3, M4 (nfet_01v8_lvt, 3200/0.25 um) |
+| dbb | a b well vss | two cross-connected pfet_01v8_lvt (1/0.35 um), 2 Mohm well sink |
+| output_switch | vx vout boot cross well gate vss | M5 (2400/0.5 um), M6 (240/0.5 um), series PMOS, pull-down, C1 and boot hold (30 pF each), I6 (1 Mohm) |
+| detector | vout det cross vss | divider R1/R2 (k = 61/60), M7 (pfet_01v8_lvt, 16/4 um) with its gate filter, R3a, R3b, hysteresis switch M8 |
+| mode_control | det force_cross force_boot boot cross flag vout vss | Schmitt input, mode logic, make-before-break delays, pin pull-downs, flag buffer |
+| core | rf_p rf_n vout det boot cross vss | bridge, three dbb, output_switch, detector; drawn in layout/core.tcl |
+| rectifier | rf_p rf_n vout force_cross force_boot flag vss | core and mode_control |
 
 ## How it works
 
@@ -148,23 +261,32 @@ In the cross-coupled mode its gate is held at ground and it is a plain switch. I
 bootstrapped mode its gate sits one source-gate drop of the diode M6 below boot, which is held
 at vout, so M5 conducts only when vx rises above vout by a small offset and blocks current back
 from vout. M5 and M6 are both pfet_01v8_lvt at L = 0.5 um, so the offset comes from their
-current densities and follows process and temperature. Three body-bias cells hold the wells of
-M1, M2 and M5 at the higher of their two terminals.
+current densities and follows process and temperature.
+
+Three body-bias cells hold the wells of M1, M2 and M5 at the higher of their two terminals
+where their PMOS can switch. At low amplitude and 0 C neither PMOS reaches its threshold, and a
+floating well would keep whatever level an earlier amplitude left. Each well therefore has a
+2 Mohm sink to ground, which pulls it down until the source junctions clamp it. That gives a
+defined forward body bias at low amplitude, which is also what lets M5 conduct at ss_cold and
+0.7 V peak. At high amplitude the PMOS hold the well up against the sink.
 
 The detector divides vout by R1 and R2 onto the gate of the sensing PMOS M7, whose drain det
-rises once vout passes V_T = V_SG7 (R1 + R2) / R1, with the divider gain of 1.22. A MIM
-capacitor across R1 keeps the ripple of vout off M7. The mode control is static CMOS on vout,
-with a Schmitt input on det. When the bootstrapped mode is chosen, an NMOS shorts part of R2,
-which lowers V_T by the hysteresis. Going to the bootstrapped mode, boot rises while cross still
-holds the gate of M5 at ground, and cross falls about 25 to 40 ns later, so C1 is charged to
-vout before the gate is released. Going back, cross rises first. A PMOS switch in series with
-M6 is off while cross is high, so M6 can't short vout to ground through the pull-down during
-that overlap.
+rises into R3 once vout passes the transition. M7 trips at about 3 uA, in moderate inversion,
+where its source-gate voltage moves over the corners about as much as the crossing of the
+forced-mode curves does (0.53 V of vout at ff_hot to 0.76 V at ss_cold). In subthreshold it
+would move almost twice as much, which no divider gain can undo, so the divider only trims V_T
+by 1.7 %. A 170 kohm and 1.8 pF filter keeps the ripple of vout off the source-gate voltage of
+M7. The mode control is static CMOS on vout, with a Schmitt input on det. While cross is low
+(bootstrapped mode), M8 opens and adds R3b to the load, so det stays high down to a lower
+current, which gives the hysteresis.
 
-M7 is a long pfet_01v8_lvt. We measured the crossing of the forced-mode PCE curves at three
-corners first, and found that it moves with the threshold of the low-threshold PMOS devices of
-the power path, from about 0.54 V of vout at ff_hot to 0.75 V at ss_cold. A low-threshold M7
-follows it, where a standard-threshold M7 would put V_T above 0.9 V at every corner.
+Going to the bootstrapped mode, boot rises while cross still holds the gate of M5 at ground,
+and cross falls about 25 to 40 ns later, so C1 is charged to vout before the gate is released.
+Going back, cross rises first. A PMOS switch in series with M6 is off while cross is high, so
+M6 can't short vout to ground through the pull-down during that overlap. A 30 pF capacitor from
+boot to ground holds boot, and through C1 the gate, at an AC ground when vout is too low for the
+logic. After a fall from 1.8 to 0.7 V peak, the return path of the logic (4 um pull-downs, a
+16 um cross driver) brings cross back within 3.8 us at ss_cold, where vout is about 0.45 V.
 
 ## Production test
 
@@ -172,35 +294,47 @@ The part is tested with the carrier at two amplitudes, one either side of the tr
 each path is checked by forcing it.
 
 1. Carrier at 0.7 V peak, both test pins open. The flag must be low and vout near its
-   cross-coupled level (0.51 V at tt).
-2. Still at 0.7 V peak, force_boot high. vout must fall to the bootstrapped level (0.33 V at
-   tt), which shows that the bootstrapped path and the pin work.
+   cross-coupled level.
+2. Still at 0.7 V peak, force_boot high. vout must fall to the bootstrapped level, which shows
+   that the bootstrapped path and the pin work.
 3. Carrier at 1.8 V peak, both pins open. The flag must be high and vout near its
-   bootstrapped level (1.22 V at tt).
-4. Still at 1.8 V peak, force_cross high. vout must fall to the cross-coupled level (1.06 V at
-   tt) while the flag stays high, because the flag reports the detector and not the pins.
+   bootstrapped level.
+4. Still at 1.8 V peak, force_cross high. vout must fall to the cross-coupled level while the
+   flag stays high, because the flag reports the detector and not the pins.
 
-These levels come from the modes testbench at tt (schematic). Note that at ff_hot the flag is
-already high at 0.7 V peak (see Status), so the limits of step 1 will depend on the corner
-until that is mended.
+The flag is now low at 0.7 V peak and high at 1.8 V peak at every corner (rows flag_low_070,
+flag_low_startup_070 and flag_high_180). The pass limits of each step, over the corners and
+under mismatch, belong to the datasheet, which is not written yet.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a leaf block: bridge, dbb, output_switch, detector, mode_control |
-| netlists/ | core and rectifier, which the testbenches include; core holds the estimated wire loads |
-| benches/ | ngspice testbenches rectify, modes, sweep, idle and detector, and the shared coil and load |
-| measure/ | the measurement package, run by signoff after each simulation (`python3 -m measure BENCH`) |
-| tests/ | pytest tests of the measurement package, test inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
-| doc/ | design review and design failures |
+| netlists/ | core and rectifier, which the testbenches include; rectifier holds the estimated wiring to mode_control |
+| layout/ | core.tcl (Magic), fingers.py (merges the extracted fingers), plot.py (doc/layout.png) |
+| benches/ | ngspice testbenches rectify, modes, sweep, fall, idle, detector and core, and the shared coil and load |
+| measure/ | the measurement package, run by signoff after each simulation (`python3 -m measure BENCH`), and the README and record tables |
+| tests/ | pytest tests of the measurement package and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configurations (rectifier, core), the locked limits (a copy, never edited) and the pending list |
+| records/ | the records kept outside CI and the configuration of the crossings |
+| doc/ | design review, design failures and the layout picture |
+
+## Planted faults
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/swapped_test_pins.patch | the two test pins swapped in the port list of mode_control | row force_cross_gate |
+| tests/faults/well_sink_left_out.patch | the well sinks left out of the body-bias cell, in its schematic and its layout alike | row well_after_fall |
+| tests/faults/m5_well_on_vout.patch | the well of M5 tied to the vout header in the layout | LVS of signoff/core.toml |
+
+The fourth, a circuit fault that moves a figure of the model, comes with the model.
 
 ## Status
 
-This is the first cut of the whole circuit at transistor level, simulated as schematics with
-junction areas, res_high_po, cap_mim_m3_1 and estimated wire loads. Every locked row has its
-testbench and prints a figure at every corner. The rows that are not met yet stand in
-signoff/pending, with their reasons and best figures: the automatic mode after a fall from
-1.8 V peak at ss_cold, the hysteresis and the flag at ff_hot, and the model. The Verilog-A model
-and the layout of the core are not built yet.
+Every locked row is met on the extracted core at tt, ss_cold and ff_hot except model_pce,
+whose testbench does not exist yet. Still to come, and listed in signoff/pending: the Verilog-A
+model and its testbench, the datasheet with the production limits, and the planted fault that
+moves a figure of the model. Not verified: the metal resistance (only the estimate above), and
+the vertical PNP of each forward-biased well, which ngspice does not model (worked by hand in
+doc/design_review.rst, at most 10 uA from vout).

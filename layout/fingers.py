@@ -123,9 +123,8 @@ def main(argv=None):
     except (OSError, NetlistError) as error:
         print(f"fingers: {source}: {error}", file=sys.stderr)
         return 1
-    before = sum(1 for line in lines if line[:1] in "Xx" and is_transistor(line.split()[5] if len(line.split()) > 5 else ""))
-    after = sum(1 for line in merged if line[:1] in "Xx" and "nf=" in line)
-    header = f"* merged by layout/fingers.py from {source.name}: {before} fingers into {after} transistors"
+    counts = [int(line.rsplit("nf=", 1)[1]) for line in merged if line[:1] in "Xx" and " nf=" in line]
+    header = f"* merged by layout/fingers.py from {source.name}: {sum(counts)} fingers into {len(counts)} transistors"
     target.write_text("\n".join([header, *merged]) + "\n")
     print(header[2:])
     return 0

@@ -82,7 +82,7 @@ def _settled_power(path, wave, periods):
     # change is timed to where it settles.
     rise = settled_reach(time, vout, 0.9 * output, "vout")
 
-    _, window_vout = restrict(time, vout, start, stop)
+    window_vout = restrict(time, vout, start, stop)[1]
     return {
         "pce": _Power(wave).pce(start, stop),
         "vce": 100 * output / amplitude,
@@ -90,16 +90,15 @@ def _settled_power(path, wave, periods):
         "t90_us": rise * 1e6,
         "vout": output,
         "ripple_mv": 1000 * float(window_vout.max() - window_vout.min()),
-    }, (start, stop)
+    }, (start, stop), window_vout
 
 
 def rectify(directory, periods=20):
     path = Path(directory) / "rectify.dat"
     wave = read_waveform(path, POWER_COLUMNS + ("flag",))
     with _blame(path):
-        figures, window = _settled_power(path, wave, periods)
-        _, window_vout = restrict(wave.time, wave["vout"], *window)
-        _, window_flag = restrict(wave.time, wave["flag"], *window)
+        figures, window, window_vout = _settled_power(path, wave, periods)
+        window_flag = restrict(wave.time, wave["flag"], *window)[1]
         figures["flag_low"] = int(bool((window_flag < 0.4 * window_vout).all()))
         return figures
 

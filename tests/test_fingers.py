@@ -71,7 +71,7 @@ def test_command_writes_merged_netlist(tmp_path, capsys):
     source.write_text(EXTRACTED)
 
     assert main([str(source), str(tmp_path / "merged.spice")]) == 0
-    assert "6 fingers into 4 transistors" in capsys.readouterr().out
+    assert "7 fingers into 4 transistors" in capsys.readouterr().out
     assert (tmp_path / "merged.spice").read_text().count(" nf=") == 4
 
 

@@ -148,3 +148,32 @@ pfet_01v8.
 about 5 nA/um, so the logic took more than 2 us to follow an edge. The Schmitt input and the
 select stacks are stacked lvt devices, which leak little. About 2 us remains at ss_cold and
 0.5 V.
+
+Model
+-----
+
+**The model stopped with a time step too small at 1.8 V peak.** The first model had no
+capacitance from the coil pins to ground, so the common mode of the floating coil was held
+by the harness's 100 Mohm alone whenever both bridge NMOS were off. A probe of the failing run
+(tt, 1.8 V peak, 0.48 us) showed rf_n jumping by 0.2 mV from one Newton step to the next
+while vout and vx stood still. The capacitance testbench now gives each pin its capacitance
+to ground (13 pF at tt) and vx its own (6 pF), and the model runs at every amplitude from 0.7
+to 1.8 V peak in 0.05 V steps at tt with the default trapezoidal integration.
+
+**The bootstrapped branch fitted from a DC sweep read vout 40 mV low at ss_cold and 1.8 V
+peak,** which cost 2.8 points of PCE against the extracted core. The DC sweep holds the well
+of M5 at the higher of vx and vout, while in the rectifier the well sink pulls it lower. A
+probe of the well in the transistors' rectify run showed it 0.16 V below the higher terminal
+on average at ss_cold and 0.06 V at tt, and a forward-biased well conducts much more at the
+same drop (at ss_cold a transient of the power path carried 1.5 to 10 times the current of the
+DC fit at equal vx - vout). Holding the well with a body-bias cell in the DC sweep does not
+help, because in DC the sink biases the source junction forward, and the reverse curve then
+bends in a way no diode law follows. Fitting the diode to the transient's instantaneous
+current failed too (0.3 rms on the arcsinh scale), because the gate and the well move within
+each period. The threshold of the DC fit and its slope against vout are now calibrated so that
+the model, forced into the bootstrapped mode, meets the mean vout of a transient of the bridge
+and output_switch at 1.0, 1.4 and 1.8 V peak. With peaks at 0.9, 1.35 and 1.8 V a shift alone
+missed by 38 mV at tt and 57 mV at ss_cold. With the slope as well, ss_cold still missed by
+more than 20 mV, at 0.9 V peak, where the bootstrapped mode is far from its use, so the peaks
+went to 1.0, 1.4 and 1.8 V. The worst miss is now 19.5 mV (ss_cold), against a limit of 30 mV
+in the fit, and the error at ss_cold and 1.8 V peak fell from 2.8 to 0.3 points.

@@ -166,6 +166,17 @@ def split_segments(wave):
     return segments
 
 
+def check_sequence(segments, expected):
+    """Fails unless the segments run through the expected (mode, amplitude) pairs in order."""
+    found = [(segment.mode, segment.amplitude) for segment in segments]
+    matches = len(found) == len(expected) and all(
+        mode == want and abs(amplitude - level) <= AMPLITUDE_TOLERANCE
+        for (mode, amplitude), (want, level) in zip(found, expected)
+    )
+    if not matches:
+        raise MeasureError(f"the segments are {_describe(found)}, where {_describe(expected)} are expected")
+
+
 def expected_modes(amplitude):
     order = [("auto", amplitude), ("cross", amplitude), ("boot", amplitude)]
 
@@ -188,14 +199,7 @@ def modes(directory, periods=20):
         segments = split_segments(wave)
         if not segments:
             raise MeasureError("no segment of steady pins and amplitude")
-        found = [(segment.mode, segment.amplitude) for segment in segments]
-        expected = expected_modes(segments[0].amplitude)
-        matches = len(found) == len(expected) and all(
-            mode == want and abs(amplitude - level) <= AMPLITUDE_TOLERANCE
-            for (mode, amplitude), (want, level) in zip(found, expected)
-        )
-        if not matches:
-            raise MeasureError(f"the segments are {_describe(found)}, where {_describe(expected)} are expected")
+        check_sequence(segments, expected_modes(segments[0].amplitude))
         measured = {
             "auto_rising": segments[0],
             "cross": segments[1],
@@ -314,27 +318,33 @@ def idle(directory, periods=20):
 
 # detector
 
+def transitions(time, vout, flag):
+    """vout where the flag first rises through vout/2 and where it next falls, or None."""
+    difference = flag - vout / 2
+    high = difference > 0
+    found = changes(high, ~high, initial=bool(high[0]))
+    if found and not found[0][1]:
+        found = found[1:]
+
+    def level(index):
+        return float(value_at(time, vout, crossing_time(time, difference, index)))
+
+    rising = level(found[0][0]) if found else None
+    falling = level(found[1][0]) if len(found) > 1 else None
+    return rising, falling
+
+
 def detector(directory, periods=20):
     path = Path(directory) / "detector.dat"
     wave = read_waveform(path, ("vout", "flag"))
     with _blame(path):
-        time = wave.time
-        vout = wave["vout"]
-        difference = wave["flag"] - vout / 2
-        high = difference > 0
-        found = changes(high, ~high, initial=bool(high[0]))
-        if found and not found[0][1]:
-            found = found[1:]
-        if not found:
+        rising, falling = transitions(wave.time, wave["vout"], wave["flag"])
+        if rising is None:
             raise MeasureError("the flag never rises through vout/2")
-
-        def level(index):
-            return float(value_at(time, vout, crossing_time(time, difference, index)))
-
-        figures = {"vt": level(found[0][0])}
-        if len(found) > 1:
-            figures["vt_down"] = level(found[1][0])
-            figures["hysteresis_mv"] = 1000 * (figures["vt"] - figures["vt_down"])
+        figures = {"vt": rising}
+        if falling is not None:
+            figures["vt_down"] = falling
+            figures["hysteresis_mv"] = 1000 * (rising - falling)
         else:
             print(f"measure: {path}: vt_down and hysteresis_mv not printed, the flag never falls",
                   file=sys.stderr)
@@ -392,6 +402,63 @@ def fall(directory, periods=20):
         return figures
 
 
+# production
+
+PRODUCTION_COLUMNS = ("amplitude", "vout", "flag", "force_cross", "force_boot")
+PRODUCTION_STEPS = (("auto", "auto"), ("cross", "cross"), ("boot", "boot"), ("auto", "auto_again"))
+FLAG_UNDECIDED = (0.4, 0.6)
+
+
+def flag_state(time, vout, flag, start, stop, what="window"):
+    """1 for a flag above half of vout over the window, 0 below, and an error for any other reading.
+
+    The flag must stay out of 0.4 to 0.6 of vout, where a tester's reading is
+    undecided, and on one side of it for the whole window.
+    """
+    _, supply = restrict(time, vout, start, stop, what)
+    _, level = restrict(time, flag, start, stop, what)
+    if (supply <= 0).any():
+        raise MeasureError(f"vout is not positive in the {what}, so the flag has no logic level")
+    low, high = FLAG_UNDECIDED
+    undecided = (level >= low * supply) & (level <= high * supply)
+    if undecided.any():
+        ratio = level[undecided] / supply[undecided]
+        raise MeasureError(
+            f"the flag sits between {low:g} and {high:g} of vout in the {what} "
+            f"({ratio.min():.3g} to {ratio.max():.3g} of vout), an undecided level"
+        )
+    above = level > supply / 2
+    if above.any() and not above.all():
+        raise MeasureError(f"the flag changes state in the {what}")
+    return int(bool(above[0]))
+
+
+def production(directory, periods=20):
+    """Readings of the production test: vout in each step, the flag in automatic mode."""
+    path = Path(directory) / "production.dat"
+    wave = read_waveform(path, PRODUCTION_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        flag = wave["flag"]
+
+        segments = split_segments(wave)
+        if not segments:
+            raise MeasureError("no segment of steady pins and amplitude")
+        amplitude = segments[0].amplitude
+        check_sequence(segments, [(mode, amplitude) for mode, _ in PRODUCTION_STEPS])
+
+        figures = {}
+        for (_, step), segment in zip(PRODUCTION_STEPS, segments):
+            what = f"{step} window"
+            window = last_periods(segment.start, segment.stop, periods, what)
+            figures[f"vout_{step}"] = mean(time, vout, *window, what)
+            if segment.mode == "auto":
+                figures[f"flag_{step}"] = flag_state(time, vout, flag, *window, what)
+        figures["vout_cross_less_boot"] = figures["vout_cross"] - figures["vout_boot"]
+        return figures
+
+
 BENCHES = {
     "rectify": rectify,
     "core": core,
@@ -400,4 +467,5 @@ BENCHES = {
     "idle": idle,
     "detector": detector,
     "fall": fall,
+    "production": production,
 }

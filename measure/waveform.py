@@ -16,12 +16,12 @@ class WaveformError(MeasureError):
 
 
 class Waveform:
-    def __init__(self, path, names, data):
+    def __init__(self, path, names, data, scale="time"):
         self.path = Path(path)
         self.names = list(names)
         self.data = data
 
-        if len(self.data) < 2 or self.time[-1] <= self.time[0]:
+        if scale == "time" and (len(self.data) < 2 or self.time[-1] <= self.time[0]):
             raise WaveformError(f"{self.path}: the record spans no time")
 
     @property
@@ -34,7 +34,8 @@ class Waveform:
         return self.data[:, self.names.index(name)]
 
 
-def read_waveform(path, columns=()):
+def read_waveform(path, columns=(), scale="time"):
+    """Columns of a wrdata file. A DC sweep's scale is v-sweep, and repeats itself in a nested sweep."""
     path = Path(path)
     try:
         raw = path.read_bytes()
@@ -54,9 +55,9 @@ def read_waveform(path, columns=()):
     # header
     header, _, body = raw.partition(b"\n")
     names = header.decode("ascii", errors="replace").split()
-    if not names or names[0] != "time":
+    if not names or names[0] != scale:
         raise WaveformError(
-            f"{path}: the first line must name the vectors, starting with time "
+            f"{path}: the first line must name the vectors, starting with {scale} "
             f"(found {header.strip()[:40]!r}), so wr_vecnames and wr_singlescale must be set"
         )
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -78,15 +79,15 @@ def read_waveform(path, columns=()):
         data is None
         or data.shape[1] != len(names)
         or not np.isfinite(data).all()
-        or (np.diff(data[:, 0]) < 0).any()
+        or (scale == "time" and (np.diff(data[:, 0]) < 0).any())
     )
     if damaged:
-        raise _diagnose(path, names, body)
+        raise _diagnose(path, names, body, scale == "time")
 
-    return Waveform(path, names, data)
+    return Waveform(path, names, data, scale)
 
 
-def _diagnose(path, names, body):
+def _diagnose(path, names, body, ordered):
     previous = -math.inf
     for number, line in enumerate(body.decode("ascii", errors="replace").splitlines(), start=2):
         fields = line.split()
@@ -107,7 +108,7 @@ def _diagnose(path, names, body):
                 return WaveformError(f"{path}: line {number}, column {name} holds {field}")
 
         time = float(fields[0])
-        if time < previous:
+        if ordered and time < previous:
             return WaveformError(
                 f"{path}: time goes backwards at line {number} ({previous:.9g} s to {time:.9g} s)"
             )

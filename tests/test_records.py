@@ -3,7 +3,7 @@
 import pytest
 
 from measure import MeasureError
-from measure.records import crossings, main, mismatch, spread
+from measure.records import crossings, main, mismatch, production, spread, vout_limit
 
 
 def write_samples(run, corner, values):
@@ -120,7 +120,94 @@ def test_crossings_garbled_table(tmp_path):
         crossings(tmp_path)
 
 
-@pytest.mark.parametrize("arguments", [["crossings"], ["mismatch"], ["mismatch", "ss_cold"]])
+READINGS = ("vout_auto", "flag_auto", "vout_cross", "vout_boot", "vout_auto_again", "flag_auto_again",
+            "vout_cross_less_boot")
+
+
+def write_production(run, name, vout, flag=0, boot=None):
+    """One run of the production testbench: vout in automatic mode, forced cross 10 mV above it."""
+    boot = vout - 0.15 if boot is None else boot
+    values = (vout, flag, vout + 0.01, boot, vout - 0.002, flag, vout + 0.01 - boot)
+    folder = run / "spec" / "production" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in zip(READINGS, values)))
+
+
+def production_runs(tmp_path):
+    # tt has the higher vout at 0.7 V peak, and the lower cross less boot at 1.8 V peak
+    for corner, vout, lift in (("tt", 0.507, 0.86), ("ss_cold", 0.468, 0.85)):
+        run = tmp_path / corner
+        write_production(run, f"{corner}_vdd_0.7", vout)
+        write_production(run, f"{corner}_vdd_1.8", vout + 0.7, flag=1, boot=vout + lift)
+        for number, offset in enumerate((0.004, -0.006, 0.001), 1):
+            write_production(run, f"{corner}_vdd_0.7_sample_{number}", vout + offset)
+            write_production(run, f"{corner}_vdd_1.8_sample_{number}", vout + 0.7 - offset, flag=1, boot=vout + lift)
+    return [tmp_path / "tt", tmp_path / "ss_cold"]
+
+
+@pytest.mark.parametrize("lowest, highest, window", [
+    (0.4631, 0.5072, (0.44, 0.53)),
+    (0.47, 0.51, (0.45, 0.53)),
+    (-0.1642, -0.1448, (-0.19, -0.12)),
+])
+def test_vout_limit_rounds_outward(lowest, highest, window):
+    assert vout_limit(lowest, highest) == pytest.approx(window)
+
+
+def test_production_table(tmp_path):
+    text, failed = production(production_runs(tmp_path))
+    lines = text.splitlines()
+
+    assert failed == []
+    assert "- ss_cold, 0.7 V peak: nominal and 3 samples" in lines
+    assert lines.index("| Amplitude (V peak) | Step | Reading | tt | ss_cold | Lowest (run) | Highest (run) "
+                       "| Proposed limit |") > 0
+    # lowest 0.468 - 0.006 at ss_cold, highest 0.507 + 0.004 at tt, each 20 mV out and rounded outward
+    assert ("| 0.7 | 1. automatic from zero | vout (V) | 0.507 | 0.468 | 0.462 (ss_cold sample 2) "
+            "| 0.511 (tt sample 1) | 0.44 to 0.54 V |") in lines
+    assert "| 0.7 | 1. automatic from zero | flag | 0 | 0 | 0 (tt nominal) | 0 (tt nominal) | low (0) |" in lines
+    # boot above cross at 1.8 V peak: a negative difference, lowest at tt and highest at ss_cold
+    assert ("| 1.8 | 2 less 3 | vout (V) | -0.150 | -0.140 | -0.154 (tt sample 1) | -0.134 (ss_cold sample 2) "
+            "| -0.18 to -0.11 V |") in lines
+    assert "| 1.8 | 4. both pins low again | flag | 1 | 1 | 1 (tt nominal) | 1 (tt nominal) | high (1) |" in lines
+
+
+def test_production_flags_that_disagree_get_no_limit(tmp_path):
+    runs = production_runs(tmp_path)
+    write_production(tmp_path / "ss_cold", "ss_cold_vdd_0.7_sample_2", 0.462, flag=1)
+
+    text, failed = production(runs)
+
+    assert failed == []
+    assert ("| 0.7 | 1. automatic from zero | flag | 0 | 0 | 0 (tt nominal) | 1 (ss_cold sample 2) "
+            "| no limit: high in 1 of 8 runs (ss_cold sample 2) |") in text.splitlines()
+    assert "| 1.8 | 1. automatic from zero | flag | 1 | 1 | 1 (tt nominal) | 1 (tt nominal) | high (1) |" in text
+
+
+def test_production_run_without_figures(tmp_path, capsys):
+    runs = production_runs(tmp_path)
+    (tmp_path / "tt" / "spec" / "production" / "tt_vdd_1.8_sample_3" / "post.log").write_text("")
+
+    text, failed = production(runs)
+
+    assert [label for label, _ in failed] == ["tt_vdd_1.8_sample_3"]
+    assert "| tt_vdd_1.8_sample_3 | " in text
+    assert main(["production", *map(str, runs)]) == 1
+    output = capsys.readouterr()
+    assert "| 0.7 | 1. automatic from zero | vout (V) |" in output.out
+    assert "1 production runs left no figures" in output.err
+
+
+def test_production_missing_run_folder(tmp_path, capsys):
+    runs = production_runs(tmp_path)
+
+    with pytest.raises(MeasureError, match="ff_hot/spec/production: no production runs"):
+        production(runs + [tmp_path / "ff_hot"])
+    assert main(["production", *map(str, runs), str(tmp_path / "ff_hot")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("arguments", [["crossings"], ["mismatch"], ["mismatch", "ss_cold"], ["production"]])
 def test_usage(capsys, arguments):
     assert main(arguments) == 2
     assert "usage" in capsys.readouterr().err

@@ -124,6 +124,8 @@ boot. The nominal part at every corner, which the locked rows judge, is inside i
 |---|---|---|
 | records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold and ff_hot (schematic): sigma and worst sample of both transitions and of the hysteresis |
 | records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, and ff with high ones (schematic), against the rows |
+| records/model_sweep.md | `make model-records` | the Verilog-A model with the parameters fitted at tt, ss_cold and ff_hot: PCE and VCE from 0.7 to 1.8 V peak in 0.05 V steps, in automatic mode and in each forced mode (also in model_sweep.csv) |
+| records/model_ramp.md | `make model-records` | the same model on a ramp from 1.8 V peak down to 0.7 V peak and back, 200 us each way: where the flag changes, and a trace for plotting in model_ramp.csv |
 
 Each record names its run, commit and verdict in its first lines, and is kept when it fails.
 The crossings pass every row. The first run of them, before the last change to the detector and

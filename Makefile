@@ -2,7 +2,7 @@
 
 CONFIG := signoff/rectifier.toml
 CORNER ?= tt
-BENCHES := rectify modes sweep idle detector fall
+BENCHES := rectify modes sweep idle detector fall model
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -245,3 +245,15 @@ output power at 0.7 V peak.
      - minor
      - t90_us is now the time from which vout stays at 90 % of its final value or above.
      - rows startup_070 and startup_180 (rectify); tests of measure.rectify
+
+Behavioural model
+-----------------
+
+The Verilog-A model, its block testbenches and the production record add no block, port or
+device to the circuit, and follow the plan's model and views, so they had no review of the
+architecture. The one departure from the plan is in how the model gets a parameter: the
+threshold of the bootstrapped M5 is calibrated in a transient of the bridge and output_switch,
+not only in a DC sweep, for the reason given in doc/failures.rst. The model is held to the
+transistors by model_pce at every corner (model testbench), its bootstrapped leak by
+boot_leak_180, which the planted fault i6_segments_short trips, and its fit by
+tests/test_model_fit.py.

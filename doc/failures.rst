@@ -177,3 +177,14 @@ missed by 38 mV at tt and 57 mV at ss_cold. With the slope as well, ss_cold stil
 more than 20 mV, at 0.9 V peak, where the bootstrapped mode is far from its use, so the peaks
 went to 1.0, 1.4 and 1.8 V. The worst miss is now 19.5 mV (ss_cold), against a limit of 30 mV
 in the fit, and the error at ss_cold and 1.8 V peak fell from 2.8 to 0.3 points.
+
+**The planted I6 fault could not fail its row at ss_cold.** With I6 ten times larger, the fit
+of the bootstrapped diode first returned a negative leak conductance, and once that was held
+positive it missed the DC data by 0.39 rms, so the model testbench stopped without a figure and
+the fault check read the row as unmeasured rather than failed (first CI run of the model). The
+residuals sat at 0.3 V of vout, where the large I6 pulls the gate of M5 to ground and M5 acts
+as a switch, and in a reverse leak that grows with vout as I6 does. The diode is now fitted from
+0.4 V of vout up, below which the mode control can't hold the bootstrapped mode anyway, and its
+leak conductance is g_off times vout. The fit now meets the data within 0.11 rms at every
+corner, with the fault and without it, and the faulty part reads 68 uA of leak at ss_cold
+against the row's 60 uA.

@@ -1,6 +1,7 @@
 """Electrical characteristics for the datasheet, from the folder of a sign-off run.
 
-python3 -m measure.datasheet RUN prints the table of doc/datasheet.rst, where RUN is the folder
+python3 -m measure.datasheet RUN prints the tables of doc/datasheet.rst (electrical
+characteristics, model parameters, model against transistors), where RUN is the folder
 that `signoff run signoff/rectifier.toml` leaves (build/signoff/rectifier).
 """
 
@@ -60,13 +61,66 @@ def spread(run, bench, amplitude, figure):
     return values["tt"], (values[low], low), (values[high], high)
 
 
+# model parameters, as the model testbench prints them at 1.8 V peak: name, figure, decimals
+MODEL_PARAMETERS = (
+    ("beta_p (A/V2)", "beta_p", 3), ("vt_p (V)", "vt_p", 3), ("n_p", "n_p", 2),
+    ("beta_n (A/V2)", "beta_n", 3), ("vt_n (V)", "vt_n", 3), ("n_n", "n_n", 2),
+    ("beta_s (A/V2)", "beta_s", 3), ("vt_s (V)", "vt_s", 3), ("n_s", "n_s", 2),
+    ("beta_b (A/V2)", "beta_b", 3), ("vth_b (V)", "vth_b", 3), ("vth_b_slope", "vth_b_slope", 3),
+    ("n_b", "n_b", 2), ("g_off (uS/V)", "g_off_us", 2),
+    ("vt_up (V)", "vt_up", 3), ("vt_down (V)", "vt_down", 3),
+    ("g_cross (uS)", "g_cross_us", 2), ("g_boot (uS)", "g_boot_us", 2),
+    ("c_in (pF)", "c_in_pf", 2), ("c_vx (pF)", "c_vx_pf", 2),
+    ("path resistance at 0.85 V of drive (ohm)", "r_path_ohm", 1),
+    ("reverse leak, bootstrapped, DC fit (uA)", "leak_ua", 1),
+    ("worst miss of the boot calibration (mV)", "boot_miss_mv", 1),
+)
+MODEL_AMPLITUDES = ("0.85", "1.8")
+
+
+def model_figures(run, corner, amplitude):
+    figures = figures_of(run, "model", corner, amplitude)
+    if "g_off" in figures:
+        figures["g_off_us"] = 1e6 * figures["g_off"]
+    return figures
+
+
+def model_parameters(run):
+    rows = []
+    found = {corner: model_figures(run, corner, "1.8") for corner in CORNERS}
+    for label, figure, decimals in MODEL_PARAMETERS:
+        cells = [label]
+        for corner in CORNERS:
+            if figure not in found[corner]:
+                raise MeasureError(f"model at {corner}: no figure {figure}")
+            cells.append(f"{found[corner][figure]:.{decimals}f}")
+        rows.append(tuple(cells))
+    return grid(("Parameter", *CORNERS), rows)
+
+
+def model_agreement(run):
+    rows = []
+    for corner in CORNERS:
+        for amplitude in MODEL_AMPLITUDES:
+            figures = model_figures(run, corner, amplitude)
+            model, transistors = figures["pce_model"], figures["pce_transistors"]
+            rows.append((corner, amplitude, f"{transistors:.1f}", f"{model:.1f}", f"{model - transistors:+.1f}",
+                         f"{figures['vout_transistors']:.3f}", f"{figures['vout_model']:.3f}"))
+    return grid(("Corner", "Amplitude (V peak)", "PCE, extracted (%)", "PCE, model (%)", "Difference (points)",
+                 "vout, extracted (V)", "vout, model (V)"), rows)
+
+
 def table(run):
     rows = []
     for label, bench, amplitude, figure, unit, decimals in CHARACTERISTICS:
         typical, (low, low_corner), (high, high_corner) = spread(run, bench, amplitude, figure)
         rows.append((label, f"{low:.{decimals}f} ({low_corner})", f"{typical:.{decimals}f}",
                      f"{high:.{decimals}f} ({high_corner})", unit))
-    header = ("Characteristic", "Min", "Typ (tt)", "Max", "Unit")
+    return grid(("Characteristic", "Min", "Typ (tt)", "Max", "Unit"), rows)
+
+
+def grid(header, rows):
+    """A simple reStructuredText table."""
     widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
@@ -81,7 +135,7 @@ def main(argv=None):
         print("usage: python3 -m measure.datasheet RUN", file=sys.stderr)
         return 2
     try:
-        text = table(argv[0])
+        text = "\n\n".join((table(argv[0]), model_parameters(argv[0]), model_agreement(argv[0])))
     except MeasureError as error:
         print(f"measure.datasheet: error: {error}", file=sys.stderr)
         return 1

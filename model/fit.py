@@ -182,20 +182,31 @@ class Diode:
 
 def diode_current(diode, level, drop, ut):
     threshold = diode.vth + diode.vth_slope * (np.asarray(level) - 1)
-    return channel(diode.beta, threshold, diode.n, drop, 0, ut) + diode.g_off * np.asarray(drop)
+    return channel(diode.beta, threshold, diode.n, drop, 0, ut) + diode.g_off * np.asarray(level) * np.asarray(drop)
+
+
+# The mode control can't hold the bootstrapped mode below about 0.35 V of vout, so the diode is
+# fitted from 0.4 V up. Below that the gate of M5 falls towards ground and M5 acts as a switch.
+BOOT_LEVEL_MIN = 0.4
 
 
 def fit_diode(level, drop, i_boot, ut):
-    """M5 bootstrapped (boot at vout) as a diode of threshold V_TH with a leak conductance."""
+    """M5 bootstrapped (boot at vout) as a diode of threshold V_TH with a leak conductance that
+    grows with vout, as I6 does."""
     level, drop = np.asarray(level, dtype=float), np.asarray(drop, dtype=float)
     current = np.asarray(i_boot, dtype=float)
+    if level.shape != current.shape or drop.shape != current.shape:
+        raise FitError("M5 bootstrapped: the level, drop and current columns differ in length")
+    used = level >= BOOT_LEVEL_MIN - 1e-9
+    level, drop, current = level[used], drop[used], current[used]
     if current.size < 10 or not np.isfinite(current).all():
         raise FitError(f"M5 bootstrapped: too few or unreadable points ({current.size})")
     target = compress(current, BOOT_FLOOR)
 
+    # the leak conductance is fitted as a square, so it can't go negative
     def unpack(values):
         return Diode(math.exp(min(values[0], 10.0)), float(values[1]), float(values[2]),
-                     max(float(values[3]), 0.5), 1e-6 * float(values[4]))
+                     max(float(values[3]), 0.5), 1e-6 * float(values[4]) ** 2)
 
     def residual(values):
         return compress(diode_current(unpack(values), level, drop, ut), BOOT_FLOOR) - target
@@ -207,8 +218,6 @@ def fit_diode(level, drop, i_boot, ut):
     diode.rms = math.sqrt(cost / current.size)
 
     check_device("M5 bootstrapped", Device(diode.beta, diode.vth, diode.n))
-    if diode.g_off < 0:
-        raise FitError(f"M5 bootstrapped: negative leak conductance ({diode.g_off:.3g} S)")
     if diode.rms > RMS_LIMIT:
         raise FitError(f"M5 bootstrapped: the fit misses the data by {diode.rms:.3g} rms on the compressed scale")
     return diode

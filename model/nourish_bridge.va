@@ -22,7 +22,8 @@ module nourish_bridge(rf_p, rf_n, vout, force_cross, force_boot, flag, vss);
     parameter real vt_s = 0.45;
     parameter real n_s = 2 from [1:10];
 
-    // M5 as a bootstrapped diode, threshold vth_b + vth_b_slope (vout - 1 V)
+    // M5 as a bootstrapped diode, threshold vth_b + vth_b_slope (vout - 1 V), and a leak
+    // conductance g_off vout that grows with vout as I6 does
     parameter real beta_b = 0.3 from (0:inf);
     parameter real vth_b = 0.22;
     parameter real vth_b_slope = 0;
@@ -139,7 +140,7 @@ module nourish_bridge(rf_p, rf_n, vout, force_cross, force_boot, flag, vss);
 
         // M5: a switch (equation 6) or a diode of threshold V_TH (equation 7), blended by the mode
         i_cross = p_channel(beta_s, vt_s, n_s, v_x, v_out, 0);
-        i_boot = channel(beta_b, vth_b + vth_b_slope * (v_out - 1), n_b, v_x - v_out, 0) + g_off * (v_x - v_out);
+        i_boot = channel(beta_b, vth_b + vth_b_slope * (v_out - 1), n_b, v_x - v_out, 0) + g_off * v_out * (v_x - v_out);
         I(vx, vout) <+ (1 - mode) * i_cross + mode * i_boot;
         I(vx, vss) <+ ddt(c_vx * v_x);
         I(rf_p, vss) <+ ddt(c_in * v_p);

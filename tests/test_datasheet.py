@@ -3,7 +3,7 @@
 import pytest
 
 from measure import MeasureError
-from measure.datasheet import CHARACTERISTICS, main, spread, table
+from measure.datasheet import CHARACTERISTICS, MODEL_PARAMETERS, main, model_agreement, model_parameters, spread, table
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -21,7 +21,11 @@ def make_run(root, values=None):
             lines = path.read_text().splitlines() if path.exists() else []
             if bench == "model":
                 pce = values.get(("model", corner), 70.0 + offsets[corner])
-                lines = [f"pce_model = {pce}", "pce_transistors = 70", "pce_error = 1"]
+                lines = [f"pce_model = {pce}", "pce_transistors = 70", "pce_error = 1",
+                         f"vout_model = {0.6 + offsets[corner] / 100}", "vout_transistors = 0.6",
+                         f"g_off = {5e-6 + offsets[corner] * 1e-6}"]
+                lines += [f"{figure} = {1 + offsets[corner]}" for _, figure, _ in MODEL_PARAMETERS
+                          if figure != "g_off_us"]
             elif not any(line.startswith(f"{figure} =") for line in lines):
                 lines.append(f"{figure} = {values.get((figure, corner), 10.0 + offsets[corner])}")
             path.write_text("\n".join(lines) + "\n")
@@ -71,3 +75,26 @@ def test_garbled_line_fails(tmp_path, capsys):
     (run / "spec" / "modes" / "ss_cold_vdd_1.3" / "post.log").write_text("pce_auto = seventy\n")
     assert main([str(run)]) == 1
     assert "not" in capsys.readouterr().err
+
+
+def test_model_parameters_by_corner(tmp_path):
+    text = model_parameters(make_run(tmp_path))
+    row = next(line for line in text.splitlines() if line.startswith("g_off (uS/V)"))
+    assert row.split()[2:] == ["5.00", "3.00", "8.00"]
+    row = next(line for line in text.splitlines() if line.startswith("vt_up (V)"))
+    assert row.split()[2:] == ["1.000", "-1.000", "4.000"]
+
+
+def test_model_agreement_gives_both_amplitudes(tmp_path):
+    text = model_agreement(make_run(tmp_path))
+    rows = [line.split() for line in text.splitlines() if line.startswith(("tt", "ss_cold", "ff_hot"))]
+    assert [row[:2] for row in rows] == [[corner, amplitude] for corner in CORNERS for amplitude in ("0.85", "1.8")]
+    assert rows[2][2:5] == ["70.0", "68.0", "-2.0"]
+
+
+def test_model_parameters_fail_without_a_figure(tmp_path):
+    run = make_run(tmp_path)
+    path = run / "spec" / "model" / "ff_hot_vdd_1.8" / "command.log"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("leak_ua")) + "\n")
+    with pytest.raises(MeasureError, match="leak_ua"):
+        model_parameters(run)

@@ -1,0 +1,294 @@
+Nourish-Bridge datasheet
+========================
+
+Nourish-Bridge is a full-wave CMOS rectifier for a 13.56 MHz coil, on SKY130 with 1.8 V
+devices. It turns a floating coil voltage of 0.7 to 1.8 V peak into the DC rail that feeds the
+LDO of an energy-harvesting power-management chip, from 0 to 85 C. At low amplitude it works as
+a fully cross-coupled rectifier. At high amplitude a detector on the output turns the output
+PMOS into a bootstrapped diode, which blocks the reverse current that costs a cross-coupled
+rectifier its efficiency there. Two test pins force either mode, and a flag reports which mode
+the detector chose. The IP needs no bias, clock or supply of its own, since the detector and
+the mode control run from the output.
+
+Block diagram
+-------------
+
+::
+
+    rf_p ──┬──────────────┐                                    ┌──> flag
+           │   bridge     │ vx     output_switch      vout     │
+           │ M1 M2 (pfet) ├─────── M5 ────────────┬─────────── vout ──> LDO
+           │ M3 M4 (nfet) │        │gate  M6  C1  │
+    rf_n ──┴──────────────┘        └──┬────┬──────┤
+      wells of M1 M2 M5 <── dbb x3    │boot│cross │
+                                      │    │      ├── detector ── det ──┐
+                                      └── mode_control <────────────────┘
+                                             ^ force_cross  ^ force_boot    (supply: vout)
+
+The bridge conducts through one PMOS (M1 or M2) into vx and one NMOS (M3 or M4) to ground on
+each half cycle, each gate driven by the opposite coil pin. M5 joins vx to vout. In the
+cross-coupled mode its gate is held at ground and it is a switch. In the bootstrapped mode its
+gate sits one source-gate drop of the diode M6 below vout, so M5 conducts only when vx rises a
+little above vout. Three body-bias cells (dbb) hold the wells of M1, M2 and M5. The detector
+compares vout with its transition through a divider and a long PMOS, and the mode control turns
+its decision into the gate drive of M5 with make-before-break timing. The README describes each
+block, and the layout is in ``doc/layout.png`` (198 x 450 um).
+
+Pins
+----
+
+=========== =================== ===============================================================
+Pin         Direction           Function
+=========== =================== ===============================================================
+rf_p, rf_n  input               coil, 0.7 to 1.8 V peak differential at 13.56 MHz, floating
+vout        output              rectified rail to the LDO, and the supply of the detector and
+                                the mode control
+force_cross input, pulled down  forces the cross-coupled mode when high
+force_boot  input, pulled down  forces the bootstrapped mode when high, and wins over force_cross
+flag        output              high when the detector chooses the bootstrapped mode, low
+                                otherwise, in every mode of the test pins
+vss         ground
+=========== =================== ===============================================================
+
+The test pins are read against vout and may be driven up to 1.8 V. Each has a 300 kohm poly
+pull-down, so an open pin selects automatic mode. The flag is a CMOS output on vout, and its
+level only means something once vout is above about 0.35 V, where the mode control runs.
+
+Operating conditions
+--------------------
+
+============================== ===================================================================
+Condition                      Range
+============================== ===================================================================
+Coil amplitude                 0.7 to 1.8 V peak, differential, floating, 13.56 MHz
+Coil source resistance         25 ohm in each leg (as characterised)
+Load                           1 kohm in parallel with 400 pF (the LDO's input, as characterised)
+Flag load                      20 fF
+Test pin drive                 0 or 1.8 V through 1 kohm, 1 ns edges
+Temperature                    0 to 85 C
+Corners                        tt (1.3 V peak, 27 C); ss_cold (0.7 V peak, 0 C, resistors and
+                               capacitors high); ff_hot (1.8 V peak, 85 C, low)
+============================== ===================================================================
+
+Modes
+-----
+
+=========== ========== ============================ ===============================================
+force_cross force_boot Mode                         Gate of M5
+=========== ========== ============================ ===============================================
+0           0          automatic, the detector      ground, or vout less V_SG of M6
+                       chooses
+1           0          forced cross-coupled         ground, through the cross pull-down
+0           1          forced bootstrapped          vout less V_SG of M6
+1           1          forced bootstrapped          vout less V_SG of M6
+=========== ========== ============================ ===============================================
+
+In automatic mode the rectifier starts cross-coupled and turns bootstrapped once the mean vout
+rises through the rising transition. It returns to the cross-coupled mode when vout falls
+through the falling transition, which lies about 0.14 V lower. The flag follows the detector
+in every mode, and the hysteresis follows the mode in use, so in a forced mode the flag
+switches at that mode's transition.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run of ``signoff run signoff/rectifier.toml`` by ``.ci/run``
+on a fresh clone of commit @RUN_COMMIT@ (@RUN_DATE@), in which each testbench of the whole
+rectifier simulates the extracted core (C-only extraction of the drawn core, fingers merged)
+with mode_control as a schematic. Min and max are over the three corners, with the corner that
+gives each. The table was printed by ``python3 -m measure.datasheet build/signoff/rectifier``
+from that run's folder.
+
+@ELECTRICAL@
+
+The detector and body-bias cells, the mode control and the bias of M6 draw @IQ@ uA from a 1.3 V
+output at tt (idle testbench, schematic). Under mismatch the rising transition moves by one
+sigma of @SIGMA@ mV at tt (30 fixed-seed samples of the detector testbench, schematic), and of
+2.5 and 10.1 mV at ss_cold and ff_hot (records/mismatch.md).
+
+.. figure:: pce_amplitude.png
+
+   PCE against coil amplitude in automatic mode and in both forced modes. The lines are the
+   Verilog-A model (records/model_sweep.csv, ``make model-records``), the markers the extracted
+   core in the modes testbench of the sign-off run above.
+
+.. figure:: startup.png
+
+   Start-up of vout from zero at 0.7 and 1.8 V peak, automatic mode, extracted core
+   (``make plot-data``, which runs the rectify testbench at each corner). At 1.8 V peak vout
+   overshoots while the rectifier is still cross-coupled and settles once the bootstrapped
+   mode is taken.
+
+.. figure:: ramp.png
+
+   vout (mean over one coil period) and the flag while the coil amplitude ramps from 0.7 to
+   1.8 V peak and back over 100 us, extracted core (sweep testbench, ``make plot-data``).
+
+.. figure:: layout.png
+
+   The core as drawn in Magic by ``layout/core.tcl`` (198 x 450 um). Most of its area is the
+   two 30 pF MIM arrays of C1 and the boot hold capacitor.
+
+Behavioural model
+-----------------
+
+``model/nourish_bridge.va`` is a Verilog-A model of the whole rectifier for OpenVAF, with the
+rectifier's seven ports. It is continuous-time, so it runs in any transient, DC or AC analysis
+of ngspice. Each switch of the power path follows equation 5 of the journal paper on the
+wide-range rectifier with a dynamic output voltage detector (section 3), carried over the whole
+channel so that it also saturates and has a subthreshold tail:
+
+.. math::
+
+   I = \frac{\beta}{2}\left[q(V_a - V_T)^2 - q(V_b - V_T)^2\right],\qquad
+   q(v) = 2 n U_T \ln\left(1 + e^{v / 2 n U_T}\right)
+
+where V_a and V_b are the gate drives taken from each terminal (V_GS of an NMOS, V_SG of a
+PMOS). For a small drain-source voltage in strong inversion this is
+I = beta (V_GS - V_T) V_DS, the on-resistance of equation 5. The bridge is four such devices
+(beta_p, vt_p, n_p and beta_n, vt_n, n_n), each gate on the other coil pin. M5 is a switch with
+its gate at ground in the cross-coupled mode (beta_s, vt_s, n_s), which gives equation 6, and a
+diode of threshold V_TH in the bootstrapped mode, which gives equation 7:
+
+.. math::
+
+   I_{boot} = \frac{\beta_b}{2}\left[q(v_x - v_{out} - V_{TH})^2 - q(-V_{TH})^2\right]
+   + g_{off}\,v_{out}\,(v_x - v_{out}),\qquad V_{TH} = vth_b + vth\_b\_slope\,(v_{out} - 1\ \mathrm{V})
+
+The two branches of M5 are blended by the mode m, I_5 = (1 - m) I_cross + m I_boot. In
+automatic mode m is the decision d, a smooth function of vout with hysteresis: vout passes a
+first-order filter of 0.3 us (the gate filter of the detector) to the node sense, and
+
+.. math::
+
+   \tau\,\frac{dd}{dt} = \sigma\!\left(\frac{sense - vt_{up} + (vt_{up} - vt_{down})\,d}{w}\right) - d
+
+with the logistic function sigma, w = 5 mV and tau = 30 ns for the mode control. The feedback
+of d on its own threshold gives the two transitions. force_boot sets m to 1 and force_cross to
+0 (force_boot winning), each read against half of vout. The blocks on vout draw
+vout (g_cross + (g_boot - g_cross) m), each coil pin and vx have a capacitance to ground
+(c_in, c_vx), and flag is vout times d through 1 kohm.
+
+Every parameter comes from block testbenches that the model testbench runs at the corner being
+judged, each a plain ngspice deck in ``benches/model`` that includes the corner's models and the
+blocks' schematics through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
+
+================ ============================================================= =====================
+Testbench        What it runs                                                  Parameters
+================ ============================================================= =====================
+bridge.sp        DC sweep of M1 (gate at ground) and M4 (gate at the level),   beta_p, vt_p, n_p,
+                 with the body-bias cells                                      beta_n, vt_n, n_n
+switch.sp        DC sweep of output_switch, cross-coupled and bootstrapped     beta_s, vt_s, n_s,
+                 (boot at vout, well at the higher terminal)                   beta_b, vth_b,
+                                                                               vth_b_slope, n_b,
+                                                                               g_off
+boot.sp,         transient of bridge and output_switch, bootstrapped into the  shift of vth_b and
+boot_model.sp    load at 1.0, 1.4 and 1.8 V peak, against the model forced     of vth_b_slope
+                 bootstrapped in the same harness
+transition.sp    detector, mode control, output_switch and body-bias cells on  vt_up, vt_down,
+                 a slow vout ramp up and down                                  g_cross, g_boot
+capacitance.sp   AC at 13.56 MHz with the power path off                       c_in, c_vx
+================ ============================================================= =====================
+
+The DC fits compare currents on an arcsinh scale, which is linear below 10 uA (1 uA for the
+bootstrapped diode) and logarithmic above, so the on-resistance and the leak weigh alike. The
+transient of the power path calibrates the bootstrapped threshold, because at 13.56 MHz the
+well of M5 sits below the higher terminal, pulled by its sink, and the forward-biased well
+conducts far more at the same drop than a DC sweep shows (doc/failures.rst).
+
+The model testbench (``python3 -m model``, the ``model`` testbench of signoff/rectifier.toml)
+fits the parameters, compiles the model with OpenVAF, runs it in the coil harness of the rectify
+testbench and runs the transistors (the extracted core with mode_control) in the same harness,
+both 10 us from zero in automatic mode, and prints pce_error and every parameter. The
+parameters at each corner, from the same sign-off run:
+
+@MODEL_PARAMETERS@
+
+To use the model, compile it with ``openvaf model/nourish_bridge.va -o nourish_bridge.osdi``,
+load it with ``pre_osdi nourish_bridge.osdi`` in the ``.control`` section, and instantiate it
+as ``ndut rf_p rf_n vout force_cross force_boot flag vss rectifier_model`` with the model card
+of the corner (``parameters.spice`` in the model testbench's run folder,
+build/signoff/rectifier/spec/model/CORNER_vdd_1.8, or ``make model-parameters``). It runs a
+10 us transient in about 1 s, against about 35 s for the extracted core.
+
+Agreement with the transistors, in automatic mode (same run; the specification asks for
+3 points or less at 0.85 and 1.8 V peak):
+
+@MODEL_AGREEMENT@
+
+Over the whole amplitude range (the figure above, and records/model_sweep.md against the
+modes testbench) the model follows the transistors within about 3 points in automatic mode and
+in forced cross, with three exceptions. Forced boot below about 1 V peak reads far too high
+(65.7 % against 51.2 % at tt and 0.7 V peak, 74.9 against 47.7 % at ss_cold), because the
+bootstrapped threshold is calibrated from 1.0 V peak up and the model has no logic floor, so
+it keeps M5 bootstrapped where the real mode control stops below about 0.35 V of vout. At
+ss_cold the model's cross-coupled PCE is 3 points low from 0.9 to 1.2 V peak, so its automatic
+mode turns bootstrapped at 1.25 V peak where the transistors do at 1.2 V or below. On the slow
+ramp (records/model_ramp.md) the model's flag changes within about 30 mV of vout of the
+transistors' transitions.
+
+Production test
+---------------
+
+The part is tested with the carrier at two amplitudes, one either side of the transition, and
+each path is checked by forcing it. vout is read as a DC level into the characterised load, and
+the flag as a logic level against half of vout.
+
+#. Carrier at 0.7 V peak, both test pins open, 6 us or more after the carrier starts. Read vout
+   and the flag.
+#. force_cross high. After 2 us or more, read vout.
+#. force_cross low and force_boot high. After 6 us or more, read vout. The difference of steps
+   2 and 3 shows that both paths conduct and that each pin reaches the gate of M5.
+#. Both pins low. After 27 us or more, read vout and the flag. At 0.7 V peak in forced boot vout
+   sits near 0.3 V, where the mode control runs slowly, so the return to the cross-coupled level
+   takes up to 24 us at ss_cold.
+#. Steps 1 to 4 again with the carrier at 1.8 V peak, where forced cross is the worse path and
+   the flag must be high.
+
+The limits hold at every corner for the nominal part and for 10 fixed-seed mismatch samples at
+each corner and amplitude, each widened by 20 mV and rounded outward to 10 mV. They come from
+``make production`` (records/production.md, commit 458f675, extracted core, production
+testbench ``benches/production.sp``):
+
+========= ===================================== ================ ===============
+Amplitude Step                                  Reading          Limit
+========= ===================================== ================ ===============
+0.7 V     1. automatic from zero                vout             0.42 to 0.53 V
+0.7 V     1. automatic from zero                flag             low
+0.7 V     2. force_cross high                   vout             0.44 to 0.53 V
+0.7 V     3. force_boot high                    vout             0.27 to 0.39 V
+0.7 V     step 2 less step 3                    vout             0.09 to 0.23 V
+0.7 V     4. both pins low again                vout             0.45 to 0.53 V
+0.7 V     4. both pins low again                flag             low
+1.8 V     1. automatic from zero                vout             1.18 to 1.26 V
+1.8 V     1. automatic from zero                flag             high
+1.8 V     2. force_cross high                   vout             1.01 to 1.11 V
+1.8 V     3. force_boot high                    vout             1.18 to 1.26 V
+1.8 V     step 2 less step 3                    vout             -0.19 to -0.11 V
+1.8 V     4. both pins low again                vout             1.18 to 1.26 V
+1.8 V     4. both pins low again                flag             high
+========= ===================================== ================ ===============
+
+A part stuck in either mode fails a difference step: stuck cross-coupled, step 2 less step 3
+reads about 0 V at 0.7 V peak, and stuck bootstrapped, about 0 V at 1.8 V peak. A flag stuck at
+either level fails step 1 at one of the amplitudes.
+
+What was not verified
+---------------------
+
+- The resistance of the metal is not extracted. ``make layout`` prints an estimate for each
+  power path (0.26 to 0.43 ohm), against a budget of 0.5 ohm.
+- The vertical PNP of each forward-biased well, which ngspice does not model, was worked by
+  hand only (doc/design_review.rst, at most 10 uA from vout).
+- No noise analysis was run. ngspice devices are silent in transient, and the rectifier's
+  figures are large-signal ones.
+- The mismatch of the whole rectifier was run with 10 samples a corner and amplitude in the
+  production record only; the detector's transition has 30 samples at each corner.
+- The production limits come from the same harness as the characterisation (25 ohm legs and
+  the 1 kohm, 400 pF load). A tester with another source or load needs limits of its own.
+- Only one coil frequency (13.56 MHz) and no load other than the resistor and capacitor above,
+  so neither the LDO that follows nor another carrier frequency is covered.
+- The model is checked against the transistors only at 0.85 and 1.8 V peak in automatic mode
+  (model_pce) and against the modes testbench in the records. Its forced-boot branch below
+  about 1 V peak is not to be trusted (see above), and it has no temperature dependence of its
+  own beyond U_T: use the card of the nearest corner.

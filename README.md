@@ -125,6 +125,7 @@ boot. The nominal part at every corner, which the locked rows judge, is inside i
 | records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold and ff_hot (schematic): sigma and worst sample of both transitions and of the hysteresis |
 | records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, and ff with high ones (schematic), against the rows |
 | records/model_sweep.md | `make model-records` | the Verilog-A model with the parameters fitted at tt, ss_cold and ff_hot: PCE and VCE from 0.7 to 1.8 V peak in 0.05 V steps, in automatic mode and in each forced mode (also in model_sweep.csv) |
+| records/production.md | `make production` | the production testbench on the extracted core at 0.7 and 1.8 V peak, nominal and 10 fixed-seed mismatch samples at each corner, with the pass limit of each step (40 minutes on four cores) |
 | records/model_ramp.md | `make model-records` | the same model on a ramp from 1.8 V peak down to 0.7 V peak and back, 200 us each way: where the flag changes, and a trace for plotting in model_ramp.csv |
 
 Each record names its run, commit and verdict in its first lines, and is kept when it fails.
@@ -142,8 +143,8 @@ Two commands set up and check a fresh clone. The first draws and extracts the co
 the main job, the rectify and modes testbenches at the typical corner, and prints their
 figures. The second installs what the tests need (pytest and numpy, from PyPI, in a venv under
 build/), then runs the test command `make test`: the layout and its extraction, the tests of the
-measurement package and the finger merge with pytest, and the whole sign-off,
-`signoff run signoff/rectifier.toml` and `signoff run signoff/core.toml`.
+measurement package, the model's fit and records and the finger merge with pytest, and the
+whole sign-off, `signoff run signoff/rectifier.toml` and `signoff run signoff/core.toml`.
 
 ```
 make
@@ -151,14 +152,16 @@ make
 ```
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45,
-Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with numpy, GNU
-make and git. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with
+numpy, GNU make and git. The records and plots outside CI also need matplotlib, which `make
+plots` installs from PyPI into a venv of its own. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, and `.ci/run` prints that list
 and passes. SIGNOFF FAIL or ERROR fails CI.
 
 While designing, one testbench is run at one corner, for example
 `signoff sim signoff/rectifier.toml modes --corner tt --at vdd=1.1`. `make sweep CORNER=ff_hot`
-does the same for any testbench. `--schematic` runs the core's schematics instead of its layout.
+does the same for any testbench, and `make model CORNER=ss_cold` fits and checks the model at
+one corner. `--schematic` runs the core's schematics instead of its layout.
 
 ## The extracted core in the testbenches
 
@@ -292,21 +295,11 @@ logic. After a fall from 1.8 to 0.7 V peak, the return path of the logic (4 um p
 
 ## Production test
 
-The part is tested with the carrier at two amplitudes, one either side of the transition, and
-each path is checked by forcing it.
-
-1. Carrier at 0.7 V peak, both test pins open. The flag must be low and vout near its
-   cross-coupled level.
-2. Still at 0.7 V peak, force_boot high. vout must fall to the bootstrapped level, which shows
-   that the bootstrapped path and the pin work.
-3. Carrier at 1.8 V peak, both pins open. The flag must be high and vout near its
-   bootstrapped level.
-4. Still at 1.8 V peak, force_cross high. vout must fall to the cross-coupled level while the
-   flag stays high, because the flag reports the detector and not the pins.
-
-The flag is now low at 0.7 V peak and high at 1.8 V peak at every corner (rows flag_low_070,
-flag_low_startup_070 and flag_high_180). The pass limits of each step, over the corners and
-under mismatch, belong to the datasheet, which is not written yet.
+The part is tested with the carrier at 0.7 and 1.8 V peak, one amplitude either side of the
+transition. At each amplitude vout and the flag are read in automatic mode, then vout with
+force_cross high, then with force_boot high, and vout and the flag again once both pins are low.
+doc/datasheet.rst gives the procedure with its waiting times and the limit of each step, which
+holds at every corner for the nominal part and 10 mismatch samples (records/production.md).
 
 ## Repository
 
@@ -315,12 +308,13 @@ under mismatch, belong to the datasheet, which is not written yet.
 | cells/ | one hand-written SPICE subcircuit a leaf block: bridge, dbb, output_switch, detector, mode_control |
 | netlists/ | core and rectifier, which the testbenches include; rectifier holds the estimated wiring to mode_control |
 | layout/ | core.tcl (Magic), fingers.py (merges the extracted fingers), plot.py (doc/layout.png) |
-| benches/ | ngspice testbenches rectify, modes, sweep, fall, idle, detector and core, and the shared coil and load |
+| benches/ | ngspice testbenches rectify, modes, sweep, fall, idle, detector, core and production, the shared coil and load, and the block testbenches of the model in benches/model |
 | measure/ | the measurement package, run by signoff after each simulation (`python3 -m measure BENCH`), and the README and record tables |
 | tests/ | pytest tests of the measurement package and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (rectifier, core), the locked limits (a copy, never edited) and the pending list |
 | records/ | the records kept outside CI and the configuration of the crossings |
-| doc/ | design review, design failures and the layout picture |
+| model/ | the Verilog-A model (nourish_bridge.va), its fit and testbench (`python3 -m model`), and the records made with it |
+| doc/ | the datasheet and the plots in it with their generator (plots.py), design review, design failures |
 
 ## Planted faults
 
@@ -329,8 +323,9 @@ under mismatch, belong to the datasheet, which is not written yet.
 | tests/faults/swapped_test_pins.patch | the two test pins swapped in the port list of mode_control | row force_cross_gate |
 | tests/faults/well_sink_left_out.patch | the well sinks left out of the body-bias cell, in its schematic and its layout alike | row well_after_fall |
 | tests/faults/m5_well_on_vout.patch | the well of M5 tied to the vout header in the layout | LVS of signoff/core.toml |
+| tests/faults/i6_segments_short.patch | the I6 bias string drawn and netlisted with 10 um segments where 100 um are meant, so I6 is ten times larger | row boot_leak_180, on the bootstrapped leak that the model testbench fits |
 
-The fourth, a circuit fault that moves a figure of the model, comes with the model.
+The mode control is transistor-level logic, so the swapped test pins are the logic fault.
 
 ## Status
 

@@ -122,18 +122,23 @@ def tables(run):
     return "\n".join(lines)
 
 
-def main(argv=None):
+def table_main(prog, build, argv=None):
+    """Command line of a table printer: one argument, the folder of a sign-off run."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m measure.crossing RUN", file=sys.stderr)
+        print(f"usage: python3 -m {prog} RUN", file=sys.stderr)
         return 2
     try:
-        text = tables(argv[0])
+        text = build(argv[0])
     except MeasureError as error:
-        print(f"measure.crossing: error: {error}", file=sys.stderr)
+        print(f"{prog}: error: {error}", file=sys.stderr)
         return 1
     print(text)
     return 0
+
+
+def main(argv=None):
+    return table_main("measure.crossing", tables, argv)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ that `signoff run signoff/rectifier.toml` leaves (build/signoff/rectifier).
 import sys
 from pathlib import Path
 
-from measure.crossing import CORNERS, read_figures
+from measure.crossing import CORNERS, read_figures, table_main
 from measure.waveform import MeasureError
 
 # label, testbench, coil amplitude (None: the corner's own), figure, unit, decimals
@@ -129,18 +129,12 @@ def grid(header, rows):
     return "\n".join(lines)
 
 
+def tables(run):
+    return "\n\n".join((table(run), model_parameters(run), model_agreement(run)))
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m measure.datasheet RUN", file=sys.stderr)
-        return 2
-    try:
-        text = "\n\n".join((table(argv[0]), model_parameters(argv[0]), model_agreement(argv[0])))
-    except MeasureError as error:
-        print(f"measure.datasheet: error: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 0
+    return table_main("measure.datasheet", tables, argv)
 
 
 if __name__ == "__main__":

@@ -93,17 +93,38 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run signoff/rectifier.toml`` by ``.ci/run``
-on a fresh clone of commit @RUN_COMMIT@ (@RUN_DATE@), in which each testbench of the whole
+on a fresh clone of commit 4a07154 (2026-12-23), in which each testbench of the whole
 rectifier simulates the extracted core (C-only extraction of the drawn core, fingers merged)
 with mode_control as a schematic. Min and max are over the three corners, with the corner that
 gives each. The table was printed by ``python3 -m measure.datasheet build/signoff/rectifier``
 from that run's folder.
 
-@ELECTRICAL@
+===================================================  ===============  ========  ===============  ======
+Characteristic                                       Min              Typ (tt)  Max              Unit
+===================================================  ===============  ========  ===============  ======
+PCE, automatic mode, 0.85 V peak                     60.7 (ff_hot)    74.9      83.0 (ss_cold)   %
+PCE, automatic mode, 1.3 V peak                      69.3 (ff_hot)    73.2      77.2 (ss_cold)   %
+PCE, automatic mode, 1.8 V peak                      74.2 (ff_hot)    77.3      78.9 (ss_cold)   %
+VCE, 0.7 V peak                                      68.3 (ss_cold)   72.5      72.5 (tt)        %
+vout, 0.7 V peak                                     0.478 (ss_cold)  0.508     0.508 (tt)       V
+vout, 1.8 V peak                                     1.201 (ff_hot)   1.210     1.232 (ss_cold)  V
+vout ripple, peak to peak, 1.8 V peak                66 (ff_hot)      66        68 (ss_cold)     mV
+reverse charge, share of forward charge, 1.8 V peak  2.1 (ss_cold)    2.1       3.2 (ff_hot)     %
+start-up to 90 % of vout, 0.7 V peak                 0.20 (ff_hot)    0.42      5.10 (ss_cold)   us
+start-up to 90 % of vout, 1.8 V peak                 0.49 (ff_hot)    0.71      1.04 (ss_cold)   us
+rising transition (vout, flag goes high)             0.569 (ff_hot)   0.704     0.821 (ss_cold)  V
+falling transition (vout, flag goes low)             0.431 (ff_hot)   0.563     0.671 (ss_cold)  V
+automatic less the better forced mode, 1.1 V peak    -4.5 (ss_cold)   -0.8      -0.1 (ff_hot)    points
+vout dip at a mode change, 1.8 V peak                30 (ff_hot)      33        35 (ss_cold)     mV
+vout less gate of M5, forced boot, 1.8 V peak        0.05 (ff_hot)    0.22      0.36 (ss_cold)   V
+cross back high after a fall from 1.8 to 0.7 V peak  1.5 (tt)         1.5       3.8 (ss_cold)    us
+model PCE less transistors' PCE, 0.85 V peak         -2.2 (ss_cold)   -1.6      -0.8 (ff_hot)    points
+model PCE less transistors' PCE, 1.8 V peak          -1.4 (tt)        -1.4      -0.3 (ss_cold)   points
+===================================================  ===============  ========  ===============  ======
 
-The detector and body-bias cells, the mode control and the bias of M6 draw @IQ@ uA from a 1.3 V
+The detector and body-bias cells, the mode control and the bias of M6 draw 11.2 uA from a 1.3 V
 output at tt (idle testbench, schematic). Under mismatch the rising transition moves by one
-sigma of @SIGMA@ mV at tt (30 fixed-seed samples of the detector testbench, schematic), and of
+sigma of 3.8 mV at tt (30 fixed-seed samples of the detector testbench, schematic), and of
 2.5 and 10.1 mV at ss_cold and ff_hot (records/mismatch.md).
 
 .. figure:: pce_amplitude.png
@@ -192,6 +213,8 @@ capacitance.sp   AC at 13.56 MHz with the power path off                       c
 
 The DC fits compare currents on an arcsinh scale, which is linear below 10 uA (1 uA for the
 bootstrapped diode) and logarithmic above, so the on-resistance and the leak weigh alike. The
+bootstrapped diode is fitted from 0.4 V of vout up, since the mode control can't hold that mode
+below about 0.35 V. The
 transient of the power path calibrates the bootstrapped threshold, because at 13.56 MHz the
 well of M5 sits below the higher terminal, pulled by its sink, and the forward-biased well
 conducts far more at the same drop than a DC sweep shows (doc/failures.rst).
@@ -202,7 +225,33 @@ testbench and runs the transistors (the extracted core with mode_control) in the
 both 10 us from zero in automatic mode, and prints pce_error and every parameter. The
 parameters at each corner, from the same sign-off run:
 
-@MODEL_PARAMETERS@
+========================================  =====  =======  ======
+Parameter                                 tt     ss_cold  ff_hot
+========================================  =====  =======  ======
+beta_p (A/V2)                             0.417  0.445    0.358
+vt_p (V)                                  0.385  0.460    0.280
+n_p                                       1.63   1.56     2.02
+beta_n (A/V2)                             2.711  2.905    2.254
+vt_n (V)                                  0.545  0.585    0.484
+n_n                                       1.33   1.35     1.26
+beta_s (A/V2)                             0.316  0.334    0.281
+vt_s (V)                                  0.412  0.483    0.310
+n_s                                       1.82   1.64     2.74
+beta_b (A/V2)                             0.229  0.270    0.207
+vth_b (V)                                 0.170  0.119    0.182
+vth_b_slope                               0.087  0.155    0.005
+n_b                                       1.53   1.59     1.50
+g_off (uS/V)                              13.37  8.19     29.13
+vt_up (V)                                 0.717  0.833    0.586
+vt_down (V)                               0.562  0.670    0.433
+g_cross (uS)                              4.02   2.73     17.20
+g_boot (uS)                               8.60   7.78     15.31
+c_in (pF)                                 12.93  13.31    13.12
+c_vx (pF)                                 5.93   5.93     7.01
+path resistance at 0.85 V of drive (ohm)  13.7   15.3     13.0
+reverse leak, bootstrapped, DC fit (uA)   13.7   8.4      36.1
+worst miss of the boot calibration (mV)   7.6    19.4     0.7
+========================================  =====  =======  ======
 
 To use the model, compile it with ``openvaf model/nourish_bridge.va -o nourish_bridge.osdi``,
 load it with ``pre_osdi nourish_bridge.osdi`` in the ``.control`` section, and instantiate it
@@ -212,20 +261,34 @@ build/signoff/rectifier/spec/model/CORNER_vdd_1.8, or ``make model-parameters``)
 10 us transient in about 1 s, against about 35 s for the extracted core.
 
 Agreement with the transistors, in automatic mode (same run; the specification asks for
-3 points or less at 0.85 and 1.8 V peak):
+3 points or less at 0.85 and 1.8 V peak). Both are run for 10 us, against 30 us in the rectify
+testbench, so the transistors' figures here can differ from the table above by up to 0.2
+points.
 
-@MODEL_AGREEMENT@
+=======  ==================  ==================  ==============  ===================  ===================  ===============
+Corner   Amplitude (V peak)  PCE, extracted (%)  PCE, model (%)  Difference (points)  vout, extracted (V)  vout, model (V)
+=======  ==================  ==================  ==============  ===================  ===================  ===============
+tt       0.85                74.9                73.2            -1.6                 0.608                0.604
+tt       1.8                 77.3                75.9            -1.4                 1.210                1.192
+ss_cold  0.85                82.8                80.6            -2.2                 0.625                0.621
+ss_cold  1.8                 79.0                78.6            -0.3                 1.232                1.228
+ff_hot   0.85                60.7                59.9            -0.8                 0.477                0.477
+ff_hot   1.8                 74.2                73.8            -0.5                 1.201                1.189
+=======  ==================  ==================  ==============  ===================  ===================  ===============
+
 
 Over the whole amplitude range (the figure above, and records/model_sweep.md against the
-modes testbench) the model follows the transistors within about 3 points in automatic mode and
-in forced cross, with three exceptions. Forced boot below about 1 V peak reads far too high
-(65.7 % against 51.2 % at tt and 0.7 V peak, 74.9 against 47.7 % at ss_cold), because the
-bootstrapped threshold is calibrated from 1.0 V peak up and the model has no logic floor, so
-it keeps M5 bootstrapped where the real mode control stops below about 0.35 V of vout. At
-ss_cold the model's cross-coupled PCE is 3 points low from 0.9 to 1.2 V peak, so its automatic
-mode turns bootstrapped at 1.25 V peak where the transistors do at 1.2 V or below. On the slow
-ramp (records/model_ramp.md) the model's flag changes within about 30 mV of vout of the
-transistors' transitions.
+modes testbench of the same sign-off run at 0.7, 0.9, 1.1, 1.3, 1.5 and 1.8 V peak) the model
+follows the transistors within 2.9 points in automatic mode and in forced cross at every corner,
+and within 1.4 points in forced boot from 0.9 V peak up. It is lowest against them at ss_cold
+in the cross-coupled mode from 0.9 to 1.3 V peak (2.1 to 2.9 points) and highest at ff_hot in
+forced cross at 1.8 V peak (2.8 points). Forced boot at 0.7 V peak reads far too high (65.6 %
+against 51.2 % at tt, 74.8 % against 47.7 % at ss_cold), because the bootstrapped threshold is
+calibrated from 1.0 V peak up and the model has no logic floor: it keeps M5 bootstrapped where
+the real mode control stops, below about 0.35 V of vout. On the slow ramp of
+records/model_ramp.md (200 us each way) the model's flag rises within 10 mV of vout of the
+transistors' rising transition on the sweep testbench's ramp (45 us each way) and falls 24 to
+30 mV above their falling one.
 
 Production test
 ---------------

@@ -95,7 +95,7 @@ def transistor_points(run):
 def pce_amplitude(run):
     curves = model_curves()
     points = transistor_points(run)
-    figure, axes = plt.subplots(1, 3, figsize=(9, 3), sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.4), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         for mode, (name, style) in MODES.items():
             amplitude, pce = zip(*curves[corner, mode])
@@ -107,12 +107,13 @@ def pce_amplitude(run):
         axis.set_xlabel("coil amplitude (V peak)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("PCE (%)")
-    axes[0].legend(fontsize=6, loc="lower right")
-    save(figure, "pce_amplitude.png")
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, ncol=3, loc="lower center")
+    save(figure, "pce_amplitude.png", bottom=0.12)
 
 
-def save(figure, name):
-    figure.tight_layout()
+def save(figure, name, bottom=0.0):
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(DOC / name, dpi=DPI)
     plt.close(figure)
     print(f"wrote doc/{name}")

@@ -27,48 +27,57 @@ on a wide-harvesting-range CMOS rectifier with a fully cross-coupled and a boots
 ## Results
 
 Every figure in this table comes from one run of `signoff run signoff/rectifier.toml` by
-`.ci/run` on a fresh clone of the design as committed here (2026-12-23), in which every
-testbench of the whole rectifier simulates the **extracted core** (the layout of layout/core.tcl,
-C-only extraction by Magic, fingers merged) with mode_control as a **schematic**. The idle and
-detector rows come from testbenches that instantiate blocks on their own, and those are
-**schematics**. The typical column is at 27 C, and the worst column is the worst of tt, ss_cold
-(0 C) and ff_hot (85 C). The sign-off tool prints "met on the schematic" for these rows because
-mode_control, the one block that is not drawn, takes part in each of them.
+`.ci/run` on a fresh clone of commit 4a07154 (2026-12-23). The Source column says what was
+simulated. **Extracted** means the whole rectifier with the extracted core (the layout of
+layout/core.tcl, C-only extraction by Magic, fingers merged) and mode_control as a schematic,
+which is the one block that is not drawn, so the sign-off tool prints "met on the schematic"
+for these rows. **Schematic** means a testbench that instantiates blocks on their own from
+their schematics. **Model** means the Verilog-A model with the parameters that its testbench
+fitted at the same corner, compared with the extracted rectifier. The typical column is at 27 C,
+and the worst column is the worst of tt, ss_cold (0 C) and ff_hot (85 C).
 
-| Row | Limit | Testbench | tt | Worst corner | Status |
-|---|---|---|---|---|---|
-| PCE at 0.85 V peak | at least 55 % | rectify | 74.9 % | 60.7 % (ff_hot) | met |
-| PCE at 1.8 V peak | at least 60 % | rectify | 77.3 % | 74.2 % (ff_hot) | met |
-| VCE at 0.7 V peak | at least 35 % | rectify | 72.5 % | 68.3 % (ss_cold) | met |
-| automatic less the better forced mode, 0.7 to 1.8 V peak | at least -5 points | modes | -0.8 | -4.5 (ss_cold, 1.1 V) | met |
-| reverse charge at 1.8 V peak | at most 5 % | rectify | 2.1 % | 3.2 % (ff_hot) | met |
-| start-up to 90 % at 0.7 V peak | at most 20 us | rectify | 0.42 us | 5.1 us (ss_cold) | met |
-| start-up to 90 % at 1.8 V peak, through the mode change | at most 20 us | rectify | 0.71 us | 1.0 us (ss_cold) | met |
-| mode changes on a 0.7 to 1.8 to 0.7 V ramp | exactly 2 | sweep | 2 | 2 | met |
-| automatic-mode PCE, 0.7 to 1.8 V peak, typical | at least 55 % | modes | 71.5 % | | met |
-| automatic-mode PCE, 0.7 to 1.8 V peak | at least 55 % | modes | 71.5 % | 62.0 % (ff_hot, 0.9 V) | met |
-| detector and body-bias current at 1.3 V (schematic) | at most 20 uA | idle | 11.2 uA | | met |
-| transition under mismatch, one sigma of 30 samples (schematic) | at most 0.05 V | detector | 3.8 mV | | met |
-| model PCE against the transistors | at most 3 points | model | | | not built |
-| automatic-mode PCE at 1.3 V peak (stretch) | at least 70 % | modes | 73.2 % | | met |
-| gate of M5 in forced cross, 1.8 V peak | within 0.1 V of ground | modes | 0.00 V | 0.00 V | met |
-| vout less gate of M5 in forced boot, 1.8 V peak | 0 to 0.7 V | modes | 0.22 V | 0.05 V (ff_hot) | met |
-| gate of M5 in forced boot, 0.9 V peak | at least 0.1 V | modes | 0.36 V | 0.27 V (ss_cold) | met |
-| flag low at 0.7 V peak on the ramp | low | sweep | low | low | met |
-| flag low at 0.7 V peak after start-up | low | rectify | low | low | met |
-| flag high at 1.8 V peak on the ramp | high | sweep | high | high | met |
-| dip of vout at a mode change | at most 40 mV | modes | 33 mV | 35 mV (ss_cold, 1.8 V) | met |
-| well of M5 less vout, 8 us after a fall from 1.8 to 0.7 V peak | at most 0 V | fall | -0.25 V | -0.09 V (ff_hot) | met |
-| cross back high after that fall | at most 6 us | fall | 1.5 us | 3.8 us (ss_cold) | met |
-| flag low after that fall | at most 6 us | fall | 1.3 us | 2.6 us (ss_cold) | met |
+| Row | Limit | Testbench | Source | tt | Worst corner | Status |
+|---|---|---|---|---|---|---|
+| PCE at 0.85 V peak | at least 55 % | rectify | extracted | 74.9 % | 60.7 % (ff_hot) | met |
+| PCE at 1.8 V peak | at least 60 % | rectify | extracted | 77.3 % | 74.2 % (ff_hot) | met |
+| VCE at 0.7 V peak | at least 35 % | rectify | extracted | 72.5 % | 68.3 % (ss_cold) | met |
+| automatic less the better forced mode, 0.7 to 1.8 V peak | at least -5 points | modes | extracted | -0.8 | -4.5 (ss_cold, 1.1 V) | met |
+| reverse charge at 1.8 V peak | at most 5 % | rectify | extracted | 2.1 % | 3.2 % (ff_hot) | met |
+| start-up to 90 % at 0.7 V peak | at most 20 us | rectify | extracted | 0.42 us | 5.1 us (ss_cold) | met |
+| start-up to 90 % at 1.8 V peak, through the mode change | at most 20 us | rectify | extracted | 0.71 us | 1.0 us (ss_cold) | met |
+| mode changes on a 0.7 to 1.8 to 0.7 V ramp | exactly 2 | sweep | extracted | 2 | 2 | met |
+| automatic-mode PCE, 0.7 to 1.8 V peak, typical | at least 55 % | modes | extracted | 71.5 % | | met |
+| automatic-mode PCE, 0.7 to 1.8 V peak | at least 55 % | modes | extracted | 71.5 % | 62.0 % (ff_hot, 0.9 V) | met |
+| detector and body-bias current at 1.3 V | at most 20 uA | idle | schematic | 11.2 uA | | met |
+| transition under mismatch, one sigma of 30 samples | at most 0.05 V | detector | schematic | 3.8 mV | | met |
+| model PCE against the transistors, 0.85 and 1.8 V peak | at most 3 points | model | model against extracted | 1.6 and 1.4 points | 2.2 points (ss_cold, 0.85 V) | met |
+| automatic-mode PCE at 1.3 V peak (stretch) | at least 70 % | modes | extracted | 73.2 % | | met |
+| gate of M5 in forced cross, 1.8 V peak | within 0.1 V of ground | modes | extracted | 0.00 V | 0.00 V | met |
+| vout less gate of M5 in forced boot, 1.8 V peak | 0 to 0.7 V | modes | extracted | 0.22 V | 0.05 V (ff_hot) | met |
+| gate of M5 in forced boot, 0.9 V peak | at least 0.1 V | modes | extracted | 0.36 V | 0.27 V (ss_cold) | met |
+| flag low at 0.7 V peak on the ramp | low | sweep | extracted | low | low | met |
+| flag low at 0.7 V peak after start-up | low | rectify | extracted | low | low | met |
+| flag high at 1.8 V peak on the ramp | high | sweep | extracted | high | high | met |
+| dip of vout at a mode change | at most 40 mV | modes | extracted | 33 mV | 35 mV (ss_cold, 1.8 V) | met |
+| well of M5 less vout, 8 us after a fall from 1.8 to 0.7 V peak | at most 0 V | fall | extracted | -0.25 V | -0.09 V (ff_hot) | met |
+| cross back high after that fall | at most 6 us | fall | extracted | 1.5 us | 3.8 us (ss_cold) | met |
+| flag low after that fall | at most 6 us | fall | extracted | 1.3 us | 2.6 us (ss_cold) | met |
+| reverse leak of the bootstrapped M5, DC fit at vout 1.2 V, vx 0.5 V below | at most 60 uA | model | schematic (output_switch) | 13.7 uA | 36.1 uA (ff_hot) | met |
 
 The rows after the stretch row are the project's own. Three make sure that each test pin
 really forces its mode, three that the flag has the right sense, which the locked rows alone
 would not notice. The droop row holds the dip of vout at a mode change to half of the least
-static hysteresis. The last three catch a well that remembers a high amplitude and a mode
-control that can't leave the bootstrapped state after a fall. The idle testbench counts the
-mode control and the bias of M6 along with the detector and the body-bias cells, so its figure
-is a little above what the specification asks about.
+static hysteresis. The next three catch a well that remembers a high amplitude and a mode
+control that can't leave the bootstrapped state after a fall. The last holds the leak of the
+bootstrapped M5 to what would spend the whole 5 % reverse-charge limit at 1.8 V peak if it
+flowed for a whole period (60 uA at the 1.2 mA of that amplitude), and is the row that the
+planted I6 fault trips. The idle testbench counts the mode control and the bias of M6 along
+with the detector and the body-bias cells, so its figure is a little above what the
+specification asks about.
+
+The model matches the transistors within 2.2 points at 0.85 and 1.8 V peak at every
+corner. doc/datasheet.rst gives its equations, its parameters at each corner and where it
+departs from the transistors over the whole amplitude range.
 
 The thinnest margin is automatic mode at ss_cold and 1.1 V peak (-4.5 points). There the rising
 transition (0.82 V of vout) lies above the cross-coupled vout (0.77 V), so automatic mode stays
@@ -214,12 +223,14 @@ one core each, eight runs at once).
 | detector | 82 us, detector and mode control | 30 | 5 s |
 | idle | 5 us | 1 | 3 s |
 | core | 4 us, core alone | 3 | 27 s |
+| model | the block testbenches (DC, AC and 10 us transients), nine 10 us runs of the model and 10 us of the extracted rectifier | 6 | 150 s |
 
 The times are of one `signoff sim` of each testbench at tt, all seven at once on eight cores
-(extracted core, or schematic for idle and detector).
-The run above took 15.5 minutes of wall time on eight cores: the layout and extraction under a minute,
-the rectifier's rows 680 s, its two planted faults 160 s, and the core's DRC, LVS, row and fault
-about 2 minutes.
+(extracted core, or schematic for idle and detector), except the model's, which is from
+`signoff sim` of the model testbench alone at each corner, three at once.
+The run above took 22.8 minutes of wall time on eight cores: the layout and extraction under a
+minute, the rectifier's rows 887 s, its three planted faults 359 s, and the core's DRC, LVS, row
+and fault about 2.5 minutes.
 
 ## Pins
 
@@ -329,9 +340,13 @@ The mode control is transistor-level logic, so the swapped test pins are the log
 
 ## Status
 
-Every locked row is met on the extracted core at tt, ss_cold and ff_hot except model_pce,
-whose testbench does not exist yet. Still to come, and listed in signoff/pending: the Verilog-A
-model and its testbench, the datasheet with the production limits, and the planted fault that
-moves a figure of the model. Not verified: the metal resistance (only the estimate above), and
-the vertical PNP of each forward-biased well, which ngspice does not model (worked by hand in
-doc/design_review.rst, at most 10 uA from vout).
+Every locked row is met at tt, ss_cold and ff_hot: the rows of the rectifier on the extracted
+core, the idle and mismatch rows on the schematics, and model_pce with the Verilog-A model
+against the extracted core. The four planted faults are caught. signoff/pending is empty, so
+`signoff run signoff/rectifier.toml` ends in SIGNOFF PASS. The datasheet (doc/datasheet.rst)
+gives the electrical characteristics, the model and the production test.
+
+Not verified: the metal resistance (only the estimate above), the vertical PNP of each
+forward-biased well, which ngspice does not model (worked by hand in doc/design_review.rst, at
+most 10 uA from vout), noise, and any coil frequency or load other than those characterised.
+doc/datasheet.rst lists these with the limits of the model.

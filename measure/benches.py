@@ -47,7 +47,7 @@ def _blame(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-class _Power:
+class Power:
     def __init__(self, wave):
         self.time = wave.time
         self.load = wave["vout"] * wave["i_out"]
@@ -84,7 +84,7 @@ def _settled_power(path, wave, periods):
 
     window_vout = restrict(time, vout, start, stop)[1]
     return {
-        "pce": _Power(wave).pce(start, stop),
+        "pce": Power(wave).pce(start, stop),
         "vce": 100 * output / amplitude,
         "reverse_pct": 100 * reverse / forward,
         "t90_us": rise * 1e6,
@@ -208,7 +208,7 @@ def modes(directory, periods=20):
         }
 
         # efficiencies
-        power = _Power(wave)
+        power = Power(wave)
         windows = {}
         pce = {}
         for name, segment in measured.items():

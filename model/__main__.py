@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from measure.__main__ import format_figure
@@ -128,22 +129,21 @@ def mean_outputs(folder):
 
 
 def calibrate(parameters, values):
-    """Threshold of the bootstrapped diode from a transient of the power path. The supply current
-    of the blocks on vout is left out of the model there, as the testbench has none of them."""
+    """Threshold of the bootstrapped diode from a transient of the power path, as the calibrated
+    parameters with the shift, the slope change and the miss at each peak. The supply current of
+    the blocks on vout is left out of the model there, as the testbench has none of them."""
     outputs = mean_outputs(simulate("boot", values))
     folder = Path(values["RUN"]) / "boot_model"
     folder.mkdir(parents=True, exist_ok=True)
-    dc = parameters.diode
 
     def model_outputs(shift, slope):
-        parameters.diode = shifted(dc, shift, slope)
-        trial = Parameters.from_card({**parameters.card(), "g_cross": 0.0, "g_boot": 0.0})
+        trial = replace(parameters, diode=shifted(parameters.diode, shift, slope),
+                        control=replace(parameters.control, g_cross=0.0, g_boot=0.0))
         (folder / "parameters.spice").write_text(trial.model_line())
         return mean_outputs(simulate("boot_model", values))
 
     shift, slope, miss = calibrate_threshold(model_outputs, outputs)
-    parameters.diode = shifted(dc, shift, slope)
-    return shift, slope, miss
+    return replace(parameters, diode=shifted(parameters.diode, shift, slope)), shift, slope, miss
 
 
 def main():
@@ -153,7 +153,7 @@ def main():
         parameters, ut = fit(values)
         dc_leak = leak(parameters.diode, ut)
         compile_model(values)
-        shift, slope, boot_miss = calibrate(parameters, values)
+        parameters, shift, slope, boot_miss = calibrate(parameters, values)
         (run / "parameters.spice").write_text(parameters.model_line())
         record = {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),

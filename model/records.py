@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.benches import LOGIC_MINIMUM, POWER_COLUMNS, _Power, rectify
+from measure.benches import LOGIC_MINIMUM, POWER_COLUMNS, Power, rectify
 from measure.metrics import PERIOD, MovingMean, changes, crossing_time, last_periods, mean, restrict, value_at
 from measure.waveform import MeasureError, read_waveform
 from model.__main__ import ROOT, RunError, compile_model, simulate, write_deck
@@ -215,7 +215,7 @@ def trough_figures(wave, error):
     amplitude = mean(time, wave["amplitude"], *window)
     if not (output > 0 and amplitude > 0 and vout[-1] < START_LEVEL * output):
         raise error
-    return {"pce": _Power(wave).pce(*window), "vce": 100 * output / amplitude, "vout": output}
+    return {"pce": Power(wave).pce(*window), "vce": 100 * output / amplitude, "vout": output}
 
 
 def run_point(point, values):

@@ -14,10 +14,11 @@ cflag flag 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(amplitude) v(flag) v(xdut.cross) v(xdut.xcore.well_switch)
+save v(vout) v(amplitude) v(flag) v(xdut.cross) v(xdut.xcore.well_switch) v(xdut.xcore.gate)
 tran 0.2n 12u 0 0.2n
 let cross = v(xdut.cross)
 let well = v(xdut.xcore.well_switch)
-wrdata fall.dat amplitude vout flag cross well
+let gate = v(xdut.xcore.gate)
+wrdata fall.dat amplitude vout flag cross well gate
 .endc
 .end

@@ -5,8 +5,9 @@ python3 layout/fingers.py EXTRACTED OUT
 Magic extracts every finger as a transistor of its own, which makes the core 35 to 40 times
 slower to simulate than its schematic. Fingers with the same model, length, gate, bulk and
 pair of source and drain nets are one device: the merged device gets the summed width, the
-finger count as nf, and the summed junction areas and perimeters. Resistors, capacitors and
-the wiring capacitance are copied unchanged.
+finger count as nf, and on each side the summed junction areas and perimeters of the fingers'
+terminals on that side's net, whichever end of a finger Magic called its drain. Resistors,
+capacitors and the wiring capacitance are copied unchanged.
 """
 
 import re
@@ -14,6 +15,7 @@ import sys
 from pathlib import Path
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -94,8 +96,9 @@ def merge(lines):
                 group = groups[key]
                 group["w"] += parameters["w"]
                 group["nf"] += int(parameters.get("nf", 1))
+                sides = SWAPPED if drain != group["nets"][0] else dict(zip(JUNCTIONS, JUNCTIONS))
                 for junction in JUNCTIONS:
-                    group[junction] += parameters[junction]
+                    group[sides[junction]] += parameters[junction]
                 continue
         output.append(raw.rstrip("\n"))
     if inside:

@@ -1,6 +1,7 @@
 # Picture of the core's layout, doc/layout.png, from the GDS that layout/core.tcl writes.
 # klayout -zz -r layout/plot.py [-rd gds=build/layout/core.gds -rd png=doc/layout.png -rd width=600]
 import os
+import sys
 
 import pya
 
@@ -8,7 +9,8 @@ gds = globals().get("gds", "build/layout/core.gds")
 png = globals().get("png", "doc/layout.png")
 width = int(globals().get("width", "600"))
 if not os.path.exists(gds):
-    raise SystemExit(f"plot: {gds} not found; run make layout first")
+    sys.stderr.write(f"plot: {gds} not found; run make layout first\n")
+    sys.exit(1)
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

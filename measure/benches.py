@@ -20,6 +20,8 @@ from measure.metrics import (
     settled_reach,
     value_at,
 )
+from measure.forced import FIGURES as FORCED_FIGURES
+from measure.forced import RECORD, forced_point
 from measure.waveform import MeasureError, WaveformError, read_waveform
 
 # segments of the modes testbench
@@ -100,6 +102,10 @@ def rectify(directory, periods=20):
         figures, window, window_vout = _settled_power(path, wave, periods)
         window_flag = restrict(wave.time, wave["flag"], *window)[1]
         figures["flag_low"] = int(bool((window_flag < 0.4 * window_vout).all()))
+        middle = (wave.time[0] + wave.time[-1]) / 2
+        figures["flag_edges"] = flag_edges(
+            wave.time, wave["vout"], wave["flag"], [(middle, wave.time[-1], "second half")]
+        )
         return figures
 
 
@@ -177,6 +183,10 @@ def check_sequence(segments, expected):
         raise MeasureError(f"the segments are {_describe(found)}, where {_describe(expected)} are expected")
 
 
+def second_half(segment, what):
+    return (segment.start + segment.stop) / 2, segment.stop, what
+
+
 def expected_modes(amplitude):
     order = [("auto", amplitude), ("cross", amplitude), ("boot", amplitude)]
 
@@ -234,6 +244,10 @@ def modes(directory, periods=20):
         last = measured["auto_falling"].last
         gate = wave["gate"]
         flag = wave["flag"]
+        edges = flag_edges(time, vout, flag, [
+            second_half(measured["auto_rising"], "second half of the auto_rising segment"),
+            second_half(measured["auto_falling"], "second half of the auto_falling segment"),
+        ])
         return {
             "pce_auto_rising": pce["auto_rising"],
             "pce_auto_falling": pce["auto_falling"],
@@ -248,7 +262,87 @@ def modes(directory, periods=20):
             "flag_auto_falling": int(flag[last] > vout[last] / 2),
             "vout_cross": mean(time, vout, *windows["cross"]),
             "vout_boot": mean(time, vout, *windows["boot"]),
+            "flag_edges": edges,
         }
+
+
+# automatic mode alone
+
+def expected_automatic(amplitude):
+    # At the settling amplitude the record is one automatic run, which serves both directions.
+    if abs(amplitude - SETTLE_AMPLITUDE) <= AMPLITUDE_TOLERANCE:
+        return [("auto", amplitude)]
+    return [("auto", amplitude), ("auto", SETTLE_AMPLITUDE), ("auto", amplitude)]
+
+
+def auto(directory, periods=20, corner=None, amplitude=None, record=RECORD):
+    """Automatic mode from zero and after 1.8 V peak, against the better forced mode of the record.
+
+    corner and amplitude (V peak) select the row of the forced-curve record, and amplitude must
+    be the one that the bench ran at.
+    """
+    path = Path(directory) / "auto.dat"
+    wave = read_waveform(path, MODES_COLUMNS)
+    with _blame(path):
+        segments = split_segments(wave)
+        if not segments:
+            raise MeasureError("no segment of steady pins and amplitude")
+        level = segments[0].amplitude
+        check_sequence(segments, expected_automatic(level))
+        rising, falling = segments[0], segments[-1]
+
+        power = Power(wave)
+        pce = {}
+        for name, segment in (("auto_rising", rising), ("auto_falling", falling)):
+            what = f"{name} window"
+            pce[name] = power.pce(*last_periods(segment.start, segment.stop, periods, what), what)
+
+        halves = [second_half(rising, "second half of the auto_rising segment")]
+        if falling is not rising:
+            halves.append(second_half(falling, "second half of the auto_falling segment"))
+        edges = flag_edges(wave.time, wave["vout"], wave["flag"], halves)
+
+    # forced modes at the same corner and amplitude
+    if amplitude is None or corner is None:
+        raise MeasureError("auto needs the corner and the amplitude to read the forced-curve record")
+    if abs(amplitude - level) > AMPLITUDE_TOLERANCE:
+        raise MeasureError(f"{path}: the bench ran at {level:.4g} V peak, not at the {amplitude:.4g} V peak given")
+    point = forced_point(record, corner, amplitude)
+
+    worst = min(pce["auto_rising"], pce["auto_falling"])
+    return {
+        "pce_auto_rising": pce["auto_rising"],
+        "pce_auto_falling": pce["auto_falling"],
+        "pce_auto": worst,
+        "flag_edges": edges,
+        "auto_vs_best": worst - max(point.pce_cross, point.pce_boot),
+    }
+
+
+# forced modes from zero
+
+def forced(directory, periods=20):
+    path = Path(directory) / "forced.dat"
+    wave = read_waveform(path, MODES_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        segments = split_segments(wave)
+        if not segments:
+            raise MeasureError("no segment of steady pins and amplitude")
+        level = segments[0].amplitude
+        check_sequence(segments, [("cross", level), ("boot", level)])
+
+        power = Power(wave)
+        figures = {}
+        for mode, segment in zip(("cross", "boot"), segments):
+            what = f"{mode} window"
+            window = last_periods(segment.start, segment.stop, periods, what)
+            window_vout = restrict(time, vout, *window)[1]
+            figures[f"pce_{mode}"] = power.pce(*window, what)
+            figures[f"vout_{mode}"] = mean(time, vout, *window)
+            figures[f"ripple_{mode}_mv"] = 1000 * float(window_vout.max() - window_vout.min())
+        return {name: figures[name] for name in FORCED_FIGURES}
 
 
 # sweep
@@ -353,8 +447,24 @@ def detector(directory, periods=20):
 
 # fall
 
-FALL_COLUMNS = ("amplitude", "vout", "flag", "cross", "well")
+FALL_COLUMNS = ("amplitude", "vout", "flag", "cross", "well", "gate")
 FALL_PERIODS = 10
+
+# Mean gate of M5 over the settled window. Between the two limits the mode is not known.
+GATE_CROSS_BELOW = 0.05
+GATE_BOOT_ABOVE = 0.1
+
+
+def mode_from_gate(level):
+    """1 for the bootstrapped mode, 0 for the cross-coupled one, from the mean gate of M5."""
+    if level < GATE_CROSS_BELOW:
+        return 0
+    if level > GATE_BOOT_ABOVE:
+        return 1
+    raise MeasureError(
+        f"the gate of M5 averages {level:.3g} V, between {GATE_CROSS_BELOW:g} V (cross-coupled) "
+        f"and {GATE_BOOT_ABOVE:g} V (bootstrapped), so the mode is not known"
+    )
 
 
 def _settles_after(time, margin, start, what, path):
@@ -395,6 +505,9 @@ def fall(directory, periods=20):
             "well_lift_v": mean(time, wave["well"] - vout, start, stop),
             "vout_after": mean(time, vout, start, stop),
         }
+        mode = mode_from_gate(mean(time, wave["gate"], start, stop))
+        state = flag_state(time, vout, wave["flag"], start, stop, "settled window after the step")
+        figures["flag_matches_mode"] = int(state == mode)
 
         # logic after the step, against half of vout
         figures["cross_return_us"] = 1e6 * _settles_after(time, wave["cross"] - vout / 2, step, "cross", path)
@@ -433,6 +546,30 @@ def flag_state(time, vout, flag, start, stop, what="window"):
     return int(bool(above[0]))
 
 
+def flag_edges(time, vout, flag, windows):
+    """Edges of the flag in each (start, stop, what) window, summed, by the digitiser of the sweep.
+
+    The flag is high above 0.6 of vout and low below 0.4, and holds its state in between and
+    while vout is too low for the logic. It starts in the first state that it takes in each
+    window.
+    """
+    low, high = FLAG_UNDECIDED
+    total = 0
+    for start, stop, what in windows:
+        _, supply = restrict(time, vout, start, stop, what)
+        _, level = restrict(time, flag, start, stop, what)
+        running = supply >= LOGIC_MINIMUM
+        above = running & (level > high * supply)
+        below = running & (level < low * supply)
+        decided = np.flatnonzero(above | below)
+        if not len(decided):
+            raise MeasureError(
+                f"the flag never leaves {low:g} to {high:g} of vout in the {what}, so it has no state there"
+            )
+        total += len(changes(above, below, initial=bool(above[decided[0]])))
+    return total
+
+
 def production(directory, periods=20):
     """Readings of the production test: vout in each step, the flag in automatic mode."""
     path = Path(directory) / "production.dat"
@@ -468,4 +605,6 @@ BENCHES = {
     "detector": detector,
     "fall": fall,
     "production": production,
+    "auto": auto,
+    "forced": forced,
 }

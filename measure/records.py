@@ -3,16 +3,21 @@
 python3 -m measure.records mismatch CORNER=RUN...   sigma and worst sample of the detector
 python3 -m measure.records crossings RUN            rows and transitions at the crossing corners
 python3 -m measure.records production RUN...        readings of the production test and their limits
+python3 -m measure.records forced RUN [options]     forced-mode curves and transition windows, and records/forced.csv
 """
 
+import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from measure import benches
 from measure.crossing import CORNERS, need, read_figures
+from measure.forced import AMPLITUDE_TOLERANCE, MARGIN, RECORD, Point, windows, write_record
 from measure.waveform import MeasureError
 
 DETECTOR_FIGURES = (("vt", "V_T rising", "V"), ("vt_down", "V_T falling", "V"), ("hysteresis_mv", "hysteresis", "mV"))
@@ -75,6 +80,31 @@ def mismatch(runs):
     return "\n".join(lines)
 
 
+AMPLITUDE_RUN = re.compile(r"^(?P<corner>\w+?)_vdd_(?P<amplitude>\d+(?:\.\d+)?)$")
+MODES_FIGURES = ("pce_cross", "pce_boot", "pce_auto", "auto_vs_best", "flag_edges")
+
+
+def modes_table(folder):
+    """Both forced modes and the automatic one at every corner and amplitude of the modes runs."""
+    runs = []
+    for path in folder.iterdir():
+        match = AMPLITUDE_RUN.match(path.name)
+        if match:
+            runs.append((match["corner"], float(match["amplitude"]), path))
+    if not runs:
+        raise MeasureError(f"{folder}: no modes runs")
+    lines = ["| Corner | Amplitude (V peak) | Forced cross (%) | Forced boot (%) | Automatic (%) "
+             "| Automatic less best (points) | Flag edges |", "|---|---|---|---|---|---|---|"]
+    for corner, amplitude, path in sorted(runs):
+        try:
+            cross, boot, auto, versus, edges = need(read_figures(path / "post.log"), MODES_FIGURES, path)
+        except MeasureError as error:
+            lines.append(f"| {corner} | {amplitude:g} | no figures: {error} | | | | |")
+            continue
+        lines.append(f"| {corner} | {amplitude:g} | {cross:.1f} | {boot:.1f} | {auto:.1f} | {versus:.1f} | {edges:.0f} |")
+    return "\n".join(lines)
+
+
 def crossings(run):
     run = Path(run)
     table = run / "spec" / "table.md"
@@ -95,7 +125,12 @@ def crossings(run):
         if math.isnan(values[0]):
             raise MeasureError(f"{folder / corner}: no vt")
         lines.append(f"| {corner} | {values[0]:.3f} | {values[1]:.3f} | {values[2]:.0f} |")
-    return rows + "\n\n" + "\n".join(lines)
+    text = rows + "\n\n" + "\n".join(lines)
+
+    modes = run / "spec" / "modes"
+    if modes.is_dir():
+        text += "\n\n" + modes_table(modes)
+    return text
 
 
 # production test: (figure, step, reading)
@@ -232,19 +267,163 @@ def production(runs):
     return "\n".join(lines), failed
 
 
+# forced-mode curves
+FORCED_CONFIG = RECORD.parent / "forced.toml"
+
+
+def config_corners(path=FORCED_CONFIG):
+    try:
+        with open(path, "rb") as stream:
+            config = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: can't be read ({error})") from None
+    names = [corner.get("name") for corner in config.get("corner", [])]
+    if not names or not all(names):
+        raise MeasureError(f"{path}: no named corners")
+    return names
+
+
+def forced_curves(run, corners, amplitudes=None):
+    """Figures of every run of the forced testbench, measured from its forced.dat.
+
+    Returns ({corner: [Point, ...]} from the runs that gave figures, and {corner: [reason, ...]}
+    for every corner with a run that failed or is missing. amplitudes are those that every corner
+    must have (default: every amplitude found at any corner).
+    """
+    folder = Path(run) / "spec" / "forced"
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no forced runs")
+    found = {corner: {} for corner in corners}
+    for path in sorted(folder.iterdir()):
+        match = AMPLITUDE_RUN.match(path.name)
+        if not match or match["corner"] not in found:
+            continue
+        try:
+            figures = benches.forced(path)
+            result = Point(float(match["amplitude"]), **figures)
+        except MeasureError as error:
+            result = f"{path.name}: {error}"
+        found[match["corner"]][float(match["amplitude"])] = result
+
+    wanted = sorted({amplitude for runs in found.values() for amplitude in runs} if amplitudes is None else amplitudes)
+    curves, failed = {}, {}
+    for corner, runs in found.items():
+        reasons = [result for result in runs.values() if isinstance(result, str)]
+        for amplitude in wanted:
+            if not any(abs(amplitude - level) <= AMPLITUDE_TOLERANCE for level in runs):
+                reasons.append(f"no run at {amplitude:g} V peak")
+        if not runs:
+            reasons = ["no runs"]
+        points = sorted((result for result in runs.values() if isinstance(result, Point)),
+                        key=lambda point: point.amplitude)
+        curves[corner] = points
+        if reasons:
+            failed[corner] = reasons
+    return curves, failed
+
+
+def _edge(value):
+    return "none" if value is None else f"{value:.3f}"
+
+
+def _window(low, high):
+    if low is None and high is None:
+        return "anywhere"
+    if high is None:
+        return f"above {low:.3f}"
+    if low is None:
+        return f"below {high:.3f}"
+    if abs(high - low) < 5e-4:
+        return f"{low:.3f} to {high:.3f} (no width)"
+    return f"{low:.3f} to {high:.3f}" + (" (empty)" if high < low else "")
+
+
+def forced_record(curves, failed, periods=20):
+    """The Markdown record: the transition windows of every corner, then each corner's curves."""
+    lines = [
+        f"Every figure is a mean over the last {periods} coil periods of its segment, forced cross-coupled from",
+        "zero, then forced bootstrapped. The rising transition must lie above the cross-coupled vout at",
+        f"0.7 V peak and wherever forced boot is more than {MARGIN} points worse, and below the cross-coupled",
+        f"vout at the lowest amplitude where forced boot is {MARGIN} points better. The falling transition",
+        f"must lie above the bootstrapped vout wherever forced cross is more than {MARGIN} points better, and",
+        "below the bootstrapped vout at the amplitude where the cross-coupled vout reaches the rising",
+        "transition. That upper edge is given for a rising transition at the lower edge of its window, the",
+        "earliest that it can be reached, and in the last column for one at the upper edge. Where the curves",
+        "rise with amplitude, the same amplitudes bound both edges of the falling window for a rising",
+        "transition at the lower edge of its window, so it has no width there and opens as the rising",
+        "transition is placed higher.",
+        "",
+        "| Corner | Rising transition (V) | Falling transition (V) | Falling upper edge, rising at its upper edge (V) |",
+        "|---|---|---|---|",
+    ]
+    for corner, points in curves.items():
+        if corner in failed:
+            lines.append(f"| {corner} | failed | failed | failed |")
+            continue
+        edges = windows(points)
+        lines.append(
+            f"| {corner} | {_window(edges.rising_low, edges.rising_high)} "
+            f"| {_window(edges.falling_low, edges.falling_high)} | {_edge(edges.falling_high_late)} |"
+        )
+
+    if failed:
+        lines += ["", "Corners without a whole curve, left out of the windows:", "",
+                  "| Corner | Reason |", "|---|---|"]
+        lines += [f"| {corner} | {reason} |" for corner, reasons in failed.items() for reason in reasons]
+
+    for corner, points in curves.items():
+        lines += ["", f"## {corner}", ""]
+        if not points:
+            lines.append("No run gave figures.")
+            continue
+        lines += ["| Amplitude (V peak) | PCE cross (%) | PCE boot (%) | Boot less cross (points) "
+                  "| vout cross (V) | vout boot (V) |", "|---|---|---|---|---|---|"]
+        lines += [
+            f"| {point.amplitude:.2f} | {point.pce_cross:.1f} | {point.pce_boot:.1f} "
+            f"| {point.pce_boot - point.pce_cross:.1f} | {point.vout_cross:.3f} | {point.vout_boot:.3f} |"
+            for point in points
+        ]
+    return "\n".join(lines)
+
+
+def forced_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.records forced")
+    parser.add_argument("run", help="the --out folder of signoff sim of the forced testbench")
+    parser.add_argument("--corners", help=f"corners that must be there (default: those of {FORCED_CONFIG.name})")
+    parser.add_argument("--amplitudes", help="amplitudes in V peak that every corner must have (default: all found)")
+    parser.add_argument("--csv", default=str(RECORD), help="where to write the CSV (default: %(default)s)")
+    parser.add_argument("--stamp", default="", help="date and commit, for the CSV's comment line")
+    arguments = parser.parse_args(argv)
+
+    corners = arguments.corners.split(",") if arguments.corners else config_corners()
+    amplitudes = None
+    if arguments.amplitudes:
+        try:
+            amplitudes = [float(value) for value in arguments.amplitudes.split(",")]
+        except ValueError:
+            raise MeasureError(f"--amplitudes {arguments.amplitudes!r}: not a list of numbers") from None
+    curves, failed = forced_curves(arguments.run, corners, amplitudes)
+
+    comment = f"written by python3 -m measure.records forced from {arguments.run}"
+    write_record(arguments.csv, comment + (f", {arguments.stamp}" if arguments.stamp else ""), curves)
+    return forced_record(curves, failed), failed
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     failed = []
     try:
-        if len(argv) >= 2 and argv[0] == "mismatch" and all("=" in pair for pair in argv[1:]):
+        if len(argv) >= 2 and argv[0] == "forced":
+            text, failed = forced_main(argv[1:])
+        elif len(argv) >= 2 and argv[0] == "mismatch" and all("=" in pair for pair in argv[1:]):
             text = mismatch([tuple(pair.split("=", 1)) for pair in argv[1:]])
         elif len(argv) == 2 and argv[0] == "crossings":
             text = crossings(argv[1])
         elif len(argv) >= 2 and argv[0] == "production":
             text, failed = production(argv[1:])
         else:
-            print("usage: python3 -m measure.records mismatch CORNER=RUN... | crossings RUN | production RUN...",
-                  file=sys.stderr)
+            print("usage: python3 -m measure.records mismatch CORNER=RUN... | crossings RUN | production RUN... "
+                  "| forced RUN [options]", file=sys.stderr)
             return 2
     except MeasureError as error:
         print(f"measure.records: error: {error}", file=sys.stderr)
@@ -252,7 +431,8 @@ def main(argv=None):
     # flushed first, so that the error follows the table where both go to one file
     print(text, flush=True)
     if failed:
-        print(f"measure.records: error: {len(failed)} production runs left no figures", file=sys.stderr)
+        what = "corners have no whole forced curve" if argv[0] == "forced" else "production runs left no figures"
+        print(f"measure.records: error: {len(failed)} {what}", file=sys.stderr)
         return 1
     return 0
 

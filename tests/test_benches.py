@@ -11,7 +11,8 @@ import pytest
 
 from measure import MeasureError
 from measure.__main__ import main
-from measure.benches import core, detector, fall, idle, modes, rectify, sweep
+from measure.benches import auto, core, detector, fall, flag_edges, forced, idle, modes, rectify, sweep
+from measure.forced import Point, write_record
 from measure.metrics import PERIOD
 
 OMEGA = 2 * math.pi / PERIOD
@@ -192,8 +193,13 @@ def modes_segments(pce=(60, 70, 65, 62), amplitude=1.3):
     ]
 
 
-def modes_record(path, segments, flag_end=1, segment_time=SEGMENT_TIME):
-    """Segments of equal length, with the pins and amplitude switched between them."""
+def modes_record(path, segments, flag_end=1, segment_time=SEGMENT_TIME, name="modes", flag_points=None, ripples=None):
+    """Segments of equal length, with the pins and amplitude switched between them.
+
+    flag_points, as (time, fraction of vout), replace the flag that is high in the last segment
+    alone, and ripples adds a sine of that peak-to-peak size at twice the coil frequency to the
+    vout of each segment.
+    """
     modes, amplitudes, efficiencies, levels, dips = zip(*segments)
     edges = [index * segment_time for index in range(1, len(segments))]
     time = time_axis(len(segments) * segment_time, 0.8e-9)
@@ -228,14 +234,18 @@ def modes_record(path, segments, flag_end=1, segment_time=SEGMENT_TIME):
             (start + 800e-9, bottom), (start + 900e-9, new),
         ]
     vout = ramp(time, level_points)
+    if ripples is not None:
+        vout = vout + np.array(ripples)[segment] / 2 * np.sin(2 * OMEGA * time)
 
     load_power = INPUT_POWER * np.array(efficiencies)[segment] / 100
     gate_by_mode = {"auto": 0.5, "cross": 0.03}
     gate = np.array([gate_by_mode.get(modes[index], np.nan) for index in segment])
     gate = np.where(np.isnan(gate), vout - 0.35, gate)
     flag = np.where(segment == len(segments) - 1, flag_end * vout, 0.0)
+    if flag_points is not None:
+        flag = vout * ramp(time, flag_points)
 
-    write_dat(path / "modes.dat", time, power_columns(time, vout, load_power / vout, coil, INPUT_POWER) | {
+    write_dat(path / f"{name}.dat", time, power_columns(time, vout, load_power / vout, coil, INPUT_POWER) | {
         "gate": gate,
         "flag": flag,
         "force_cross": pin("cross", 0.0),
@@ -355,6 +365,264 @@ def test_modes_segment_shorter_than_droop_span(tmp_path):
 
     with pytest.raises(MeasureError, match="cross segment is shorter than the 3 us droop span"):
         modes(tmp_path)
+
+
+# flag edges
+
+def sharp(at, before, after):
+    return [(at, before), (at + 20e-9, after)]
+
+
+@pytest.mark.parametrize("flag, edges", [
+    ([(0, 0.0), *sharp(1.0e-6, 0, 1), *sharp(2.0e-6, 1, 0), *sharp(2.5e-6, 0, 1)], 2),
+    ([(0, 1.0), *sharp(2.0e-6, 1, 0), *sharp(2.5e-6, 0, 1), *sharp(2.7e-6, 1, 0)], 3),
+    ([(0, 0.0), *sharp(2.0e-6, 0, 0.55), *sharp(2.5e-6, 0.55, 0)], 0),
+    ([(0, 1.0), *sharp(2.0e-6, 1, 0.45), *sharp(2.5e-6, 0.45, 1)], 0),
+    ([(0, 0.0), *sharp(1.6e-6, 0, 0.45), *sharp(2.0e-6, 0.45, 0.65)], 1),
+    ([(0, 0.5), *sharp(2.0e-6, 0.5, 1.0), *sharp(2.5e-6, 1.0, 0.45)], 0),
+], ids=["two inside one outside", "three inside", "short of high", "short of low", "through the band",
+        "undecided at the start"])
+def test_rectify_flag_edges_in_second_half(tmp_path, flag, edges):
+    time = time_axis(3e-6, PERIOD / 50)
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, 1e-3, 1.3, 5e-3) | {"flag": ramp(time, flag)})
+
+    assert rectify(tmp_path)["flag_edges"] == edges
+
+
+def test_rectify_flag_undecided_through_second_half_fails(tmp_path, capsys):
+    time = time_axis(3e-6, PERIOD / 50)
+    flag = ramp(time, [(0, 0.0), *sharp(1.0e-6, 0, 0.5)])
+    write_dat(tmp_path / "rectify.dat", time, power_columns(time, 1.0, 1e-3, 1.3, 5e-3) | {"flag": flag})
+
+    with pytest.raises(MeasureError, match="rectify.dat: the flag never leaves 0.4 to 0.6 of vout in the second half"):
+        rectify(tmp_path)
+    assert main(["rectify", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_flag_edges_sums_windows_and_holds_below_logic_supply():
+    time = np.linspace(0, 10e-6, 10001)
+    vout = np.where((time > 2e-6) & (time < 3e-6), 0.2, 1.0)
+    level = ramp(time, [(0, 0.0), *sharp(1e-6, 0, 1), *sharp(2.2e-6, 1, 0), *sharp(2.6e-6, 0, 1),
+                        *sharp(5e-6, 1, 0), *sharp(8e-6, 0, 1)])
+    flag = vout * level
+
+    # The flag's low spell while vout is at 0.2 V is no edge, because the logic is not running.
+    assert flag_edges(time, vout, flag, [(0.5e-6, 4e-6, "first")]) == 1
+    assert flag_edges(time, vout, flag, [(0.5e-6, 4e-6, "first"), (4e-6, 9e-6, "second")]) == 3
+    with pytest.raises(MeasureError, match="no state there"):
+        flag_edges(time, vout, flag, [(2.1e-6, 2.9e-6, "low supply")])
+
+
+def test_modes_flag_edges_in_automatic_second_halves(tmp_path):
+    # second halves of the automatic segments: 2 to 4 us and 18 to 20 us
+    flag = [(0, 0.0), *sharp(1.0e-6, 0, 1), *sharp(2.5e-6, 1, 0), *sharp(3.0e-6, 0, 1), *sharp(6.0e-6, 1, 0),
+            *sharp(13.0e-6, 0, 1), *sharp(17.0e-6, 1, 0), *sharp(19.0e-6, 0, 1)]
+    modes_record(tmp_path, modes_segments(), flag_points=flag)
+
+    assert modes(tmp_path)["flag_edges"] == 3
+
+
+def test_modes_flag_undecided_fails(tmp_path):
+    modes_record(tmp_path, modes_segments(), flag_points=[(0, 0.0), *sharp(17.0e-6, 0, 0.5)])
+
+    with pytest.raises(MeasureError, match="second half of the auto_falling segment"):
+        modes(tmp_path)
+
+
+# automatic mode alone
+
+def auto_segments(pce=(60, 62), amplitude=1.3):
+    rising, falling = pce
+    return [
+        ("auto", amplitude, rising, 1.00, 0.0),
+        ("auto", 1.8, 99.0, 1.40, 0.3),
+        ("auto", amplitude, falling, 1.00, 0.2),
+    ]
+
+
+def forced_csv(path, cross=70, boot=65):
+    record = path / "forced.csv"
+    write_record(record, "curves for the tests", {
+        "tt": [Point(1.25, 50, 50, 0.9, 0.9, 20, 30), Point(1.3, cross, boot, 1.0, 0.98, 20, 30),
+               Point(1.35, 50, 50, 1.1, 1.0, 20, 30)],
+        "ss_cold": [Point(1.3, 90, 90, 1.0, 0.98, 20, 30)],
+    })
+    return record
+
+
+@pytest.mark.parametrize("pce, cross, boot, worst, versus", [
+    ((60, 62), 70, 65, 60, -10),
+    ((62, 60), 70, 65, 60, -10),
+    ((60, 62), 65, 70, 60, -10),
+    ((66, 64), 64, 67, 64, -3),
+    ((66, 64), 67, 64, 64, -3),
+    ((72, 71), 70, 65, 71, 1),
+])
+def test_auto_against_record_in_both_orders(tmp_path, pce, cross, boot, worst, versus):
+    modes_record(tmp_path, auto_segments(pce), name="auto")
+
+    figures = auto(tmp_path, corner="tt", amplitude=1.3, record=forced_csv(tmp_path, cross, boot))
+
+    assert figures["pce_auto_rising"] == pytest.approx(pce[0], rel=1e-6)
+    assert figures["pce_auto_falling"] == pytest.approx(pce[1], rel=1e-6)
+    assert figures["pce_auto"] == pytest.approx(worst, rel=1e-6)
+    assert figures["auto_vs_best"] == pytest.approx(versus, abs=1e-5)
+    assert figures["flag_edges"] == 0
+
+
+def test_auto_flag_edges_in_both_segments(tmp_path):
+    # second halves: 2 to 4 us and 10 to 12 us; the settling segment is 4 to 8 us
+    flag = [(0, 0.0), *sharp(1.0e-6, 0, 1), *sharp(3.0e-6, 1, 0), *sharp(5.0e-6, 0, 1), *sharp(10.5e-6, 1, 0),
+            *sharp(11.0e-6, 0, 1)]
+    modes_record(tmp_path, auto_segments(), name="auto", flag_points=flag)
+
+    assert auto(tmp_path, corner="tt", amplitude=1.3, record=forced_csv(tmp_path))["flag_edges"] == 3
+
+
+def test_auto_at_settling_amplitude(tmp_path):
+    flag = [(0, 0.0), *sharp(2.5e-6, 0, 1), *sharp(3.0e-6, 1, 0)]
+    modes_record(tmp_path, [("auto", 1.8, 70, 1.4, 0.0)], name="auto", flag_points=flag)
+    record = tmp_path / "forced.csv"
+    write_record(record, "curves for the tests", {"tt": [Point(1.8, 52, 77, 1.1, 1.3, 20, 30)]})
+
+    figures = auto(tmp_path, corner="tt", amplitude=1.8, record=record)
+
+    assert figures["pce_auto_rising"] == pytest.approx(70, rel=1e-6)
+    assert figures["pce_auto_falling"] == pytest.approx(70, rel=1e-6)
+    assert figures["auto_vs_best"] == pytest.approx(-7, abs=1e-5)
+    assert figures["flag_edges"] == 2
+
+
+def test_auto_command_reads_corner_and_amplitude(tmp_path):
+    modes_record(tmp_path, auto_segments(), name="auto")
+    record = forced_csv(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.3"}
+
+    result = subprocess.run([sys.executable, "-m", "measure", "auto", "--record", str(record)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["pce_auto_rising", "pce_auto_falling", "pce_auto", "flag_edges", "auto_vs_best"]
+    assert "auto_vs_best = -10\n" in result.stdout
+
+
+GARBLED_RECORDS = {
+    "swapped header": "corner,amplitude_v,pce_boot,pce_cross,vout_cross,vout_boot,ripple_cross_mv,ripple_boot_mv\n"
+                      "tt,1.3,70,65,1,0.98,20,30\n",
+    "not a number": "corner,amplitude_v,pce_cross,pce_boot,vout_cross,vout_boot,ripple_cross_mv,ripple_boot_mv\n"
+                    "tt,1.3,70,6x5,1,0.98,20,30\n",
+    "short row": "corner,amplitude_v,pce_cross,pce_boot,vout_cross,vout_boot,ripple_cross_mv,ripple_boot_mv\n"
+                 "tt,1.3,70,65,1,0.98,20\n",
+    "nan": "corner,amplitude_v,pce_cross,pce_boot,vout_cross,vout_boot,ripple_cross_mv,ripple_boot_mv\n"
+           "tt,1.3,70,nan,1,0.98,20,30\n",
+    "second row": "corner,amplitude_v,pce_cross,pce_boot,vout_cross,vout_boot,ripple_cross_mv,ripple_boot_mv\n"
+                  "tt,1.3,70,65,1,0.98,20,30\ntt,1.30,71,65,1,0.98,20,30\n",
+    "header alone": "# comment\ncorner,amplitude_v,pce_cross,pce_boot,vout_cross,vout_boot,ripple_cross_mv,"
+                    "ripple_boot_mv\n",
+    "empty": "",
+}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GARBLED_RECORDS["swapped header"], "the header must be"),
+    (GARBLED_RECORDS["not a number"], "pce_boot: '6x5' is not a number"),
+    (GARBLED_RECORDS["short row"], "7 fields where the header names 8"),
+    (GARBLED_RECORDS["nan"], "pce_boot: nan"),
+    (GARBLED_RECORDS["second row"], "a second row for tt at 1.3 V peak"),
+    (GARBLED_RECORDS["header alone"], "no rows below the header"),
+    (GARBLED_RECORDS["empty"], "no header line"),
+    (None, "forced-curve record not found"),
+], ids=list(GARBLED_RECORDS) + ["missing"])
+def test_auto_garbled_record_fails(tmp_path, capsys, text, message):
+    modes_record(tmp_path, auto_segments(), name="auto")
+    record = tmp_path / "forced.csv"
+    if text is not None:
+        record.write_text(text)
+
+    with pytest.raises(MeasureError, match=message):
+        auto(tmp_path, corner="tt", amplitude=1.3, record=record)
+    arguments = ["auto", "--dir", str(tmp_path), "--corner", "tt", "--amplitude", "1.3", "--record", str(record)]
+    assert main(arguments) != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("corner, amplitude, message", [
+    ("ff_hot", "1.3", "no row for the corner ff_hot"),
+    ("ss_cold", "1.25", "the bench ran at 1.3 V peak, not at the 1.25 V peak given"),
+    (None, "1.3", "give --corner or set SIGNOFF_CORNER"),
+    ("tt", None, "give --amplitude or set SIGNOFF_VDD"),
+    ("tt", "1.3V", "is not a number"),
+], ids=["corner", "other amplitude", "no corner", "no amplitude", "garbled amplitude"])
+def test_auto_without_its_record_row_fails(tmp_path, capsys, monkeypatch, corner, amplitude, message):
+    modes_record(tmp_path, auto_segments(), name="auto")
+    record = forced_csv(tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    arguments = ["auto", "--dir", str(tmp_path), "--record", str(record)]
+    arguments += ["--corner", corner] if corner else []
+    arguments += ["--amplitude", amplitude] if amplitude else []
+
+    assert main(arguments) != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert message in output.err
+
+
+def test_auto_amplitude_missing_from_record(tmp_path):
+    modes_record(tmp_path, auto_segments(amplitude=1.2), name="auto")
+
+    with pytest.raises(MeasureError, match="no row for tt at 1.2 V peak"):
+        auto(tmp_path, corner="tt", amplitude=1.2, record=forced_csv(tmp_path))
+
+
+@pytest.mark.parametrize("segments", [
+    [("auto", 1.3, 60, 1.0, 0.0), ("cross", 1.3, 70, 1.0, 0.0), ("auto", 1.8, 99, 1.4, 0.0), ("auto", 1.3, 62, 1.0, 0.0)],
+    [("auto", 1.3, 60, 1.0, 0.0), ("auto", 1.8, 99, 1.4, 0.0), ("boot", 1.3, 62, 1.0, 0.0)],
+    [("auto", 1.3, 60, 1.0, 0.0), ("auto", 1.8, 99, 1.4, 0.0)],
+    [("auto", 1.3, 60, 1.0, 0.0), ("auto", 1.5, 99, 1.4, 0.0), ("auto", 1.3, 62, 1.0, 0.0)],
+], ids=["cross pin", "boot pin", "no falling", "settling at 1.5 V"])
+def test_auto_wrong_sequence_fails(tmp_path, segments):
+    modes_record(tmp_path, segments, name="auto")
+
+    with pytest.raises(MeasureError, match="auto.dat: the segments are .* are expected"):
+        auto(tmp_path, corner="tt", amplitude=1.3, record=forced_csv(tmp_path))
+
+
+# forced modes from zero
+
+@pytest.mark.parametrize("pce", [(72, 60), (60, 72)])
+def test_forced_figures(tmp_path, pce):
+    cross, boot = pce
+    modes_record(tmp_path, [("cross", 1.1, cross, 0.80, 0.0), ("boot", 1.1, boot, 0.74, 0.05)], name="forced",
+                 ripples=[0.03, 0.08])
+
+    figures = forced(tmp_path)
+
+    assert list(figures) == ["pce_cross", "pce_boot", "vout_cross", "vout_boot", "ripple_cross_mv", "ripple_boot_mv"]
+    assert figures["pce_cross"] == pytest.approx(cross, rel=1e-6)
+    assert figures["pce_boot"] == pytest.approx(boot, rel=1e-6)
+    assert figures["vout_cross"] == pytest.approx(0.80, abs=1e-4)
+    assert figures["vout_boot"] == pytest.approx(0.74, abs=1e-4)
+    assert figures["ripple_cross_mv"] == pytest.approx(30, rel=5e-3)
+    assert figures["ripple_boot_mv"] == pytest.approx(80, rel=5e-3)
+
+
+@pytest.mark.parametrize("segments", [
+    [("boot", 1.1, 60, 0.74, 0.0), ("cross", 1.1, 72, 0.80, 0.0)],
+    [("auto", 1.1, 60, 0.74, 0.0), ("cross", 1.1, 72, 0.80, 0.0), ("boot", 1.1, 60, 0.74, 0.0)],
+    [("cross", 1.1, 72, 0.80, 0.0)],
+    [("cross", 1.1, 72, 0.80, 0.0), ("boot", 1.2, 60, 0.74, 0.0)],
+], ids=["boot first", "automatic start", "no boot", "boot at another amplitude"])
+def test_forced_wrong_sequence_fails(tmp_path, capsys, segments):
+    modes_record(tmp_path, segments, name="forced")
+
+    with pytest.raises(MeasureError, match="forced.dat: the segments are .* are expected"):
+        forced(tmp_path)
+    assert main(["forced", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
 
 
 # sweep
@@ -514,7 +782,7 @@ def test_command_reads_signoff_dir(tmp_path):
 
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["pce", "vce", "reverse_pct", "t90_us", "vout", "ripple_mv", "flag_low"]
+    assert names == ["pce", "vce", "reverse_pct", "t90_us", "vout", "ripple_mv", "flag_low", "flag_edges"]
     assert "pce = 60\n" in result.stdout
 
 
@@ -547,11 +815,12 @@ def test_command_fails_without_input(tmp_path, arguments, folder, message):
 STEP = 4e-6
 
 
-def fall_record(path, cross_points, flag_points, well_offset=-0.2, amplitude_points=None, stop=12e-6):
+def fall_record(path, cross_points, flag_points, well_offset=-0.2, amplitude_points=None, stop=12e-6, gate=0.0):
     """1.8 V peak stepping to 0.7 V at 4 us, vout from 1.2 V down to 0.45 V by 4.5 us.
 
     cross and flag are given as (time, fraction of vout) points, and the well
     sits 0.1 V above vout before the step and well_offset from it after 6 us.
+    The gate of M5 sits 0.3 V below vout before the step and at gate from 6 us.
     """
     time = time_axis(stop, 2e-9)
     vout = ramp(time, [(0, 1.2), (STEP, 1.2), (STEP + 0.5e-6, 0.45), (stop, 0.45)])
@@ -562,6 +831,7 @@ def fall_record(path, cross_points, flag_points, well_offset=-0.2, amplitude_poi
         "flag": vout * ramp(time, flag_points),
         "cross": vout * ramp(time, cross_points),
         "well": vout + ramp(time, [(0, 0.1), (STEP, 0.1), (STEP + 2e-6, well_offset), (stop, well_offset)]),
+        "gate": ramp(time, [(0, 0.9), (STEP, 0.9), (STEP + 2e-6, gate), (stop, gate)]),
     })
 
 
@@ -580,6 +850,7 @@ def test_fall_figures(tmp_path):
     assert figures["flag_fall_us"] == pytest.approx(1.504, abs=1e-4)
     assert figures["well_lift_v"] == pytest.approx(-0.2, abs=1e-6)
     assert figures["vout_after"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["flag_matches_mode"] == 1
 
 
 def test_fall_takes_last_return_after_glitch(tmp_path):
@@ -610,7 +881,45 @@ def test_fall_swapped_senses_never_settle(tmp_path, capsys):
 
     assert figures["cross_return_us"] == pytest.approx(7.999, abs=1e-4)
     assert figures["flag_fall_us"] == pytest.approx(7.999, abs=1e-4)
+    assert figures["flag_matches_mode"] == 0
     assert "still on the wrong side" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("flag, gate, matches", [
+    (0.0, 0.0, 1),
+    (0.0, 0.049, 1),
+    (1.0, 0.101, 1),
+    (1.0, 0.3, 1),
+    (1.0, 0.0, 0),
+    (1.0, 0.049, 0),
+    (0.0, 0.101, 0),
+    (0.0, 0.3, 0),
+], ids=["low cross", "low cross at limit", "high boot at limit", "high boot", "high cross", "high cross at limit",
+        "low boot at limit", "low boot"])
+def test_fall_flag_against_gate_of_m5(tmp_path, flag, gate, matches):
+    fall_record(tmp_path, [(0, 1.0)], [(0, 1.0), *edge(STEP + 1e-6, 1.0, flag)], gate=gate)
+
+    assert fall(tmp_path)["flag_matches_mode"] == matches
+
+
+def test_fall_gate_between_modes_fails(tmp_path, capsys):
+    fall_record(tmp_path, [(0, 1.0)], [(0, 0.0)], gate=0.07)
+
+    with pytest.raises(MeasureError, match="gate of M5 averages 0.07 V"):
+        fall(tmp_path)
+    assert main(["fall", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("flag, message", [
+    ([(0, 0.0), *edge(11.5e-6, 0.0, 0.5)], "undecided level"),
+    ([(0, 0.0), *edge(11.5e-6, 0.0, 1.0, width=1e-13)], "changes state"),
+], ids=["undecided", "changes"])
+def test_fall_flag_without_state_fails(tmp_path, flag, message):
+    fall_record(tmp_path, [(0, 1.0)], flag)
+
+    with pytest.raises(MeasureError, match=message):
+        fall(tmp_path)
 
 
 @pytest.mark.parametrize("amplitude, message", [
@@ -637,7 +946,7 @@ def test_fall_record_too_short_after_step(tmp_path):
 
 def test_fall_missing_well_column(tmp_path, capsys):
     time = time_axis(12e-6, 2e-9)
-    write_dat(tmp_path / "fall.dat", time, {"amplitude": 1.8, "vout": 1.0, "flag": 0.0, "cross": 1.0})
+    write_dat(tmp_path / "fall.dat", time, {"amplitude": 1.8, "vout": 1.0, "flag": 0.0, "cross": 1.0, "gate": 0.0})
 
     with pytest.raises(MeasureError, match="missing column well"):
         fall(tmp_path)

@@ -26,9 +26,28 @@ def transistors(lines):
 def test_merge_sums_fingers_with_swapped_ends():
     merged = transistors(merge(EXTRACTED.splitlines()))
 
-    assert merged["X0"] == ("X0 a g out well sky130_fd_pr__pfet_01v8_lvt ad=4.35 as=5.8 pd=30.87 ps=1530.87 "
+    assert merged["X0"] == ("X0 a g out well sky130_fd_pr__pfet_01v8_lvt ad=5.8 as=4.35 pd=1530.87 ps=30.87 "
                             "w=30 l=0.5 nf=4")
     assert set(merged) == {"X0", "X2", "X3", "X4"}
+
+
+UNEQUAL_SIDES = [
+    "X0 d g s vss sky130_fd_pr__nfet_01v8_lvt ad=2.0 pd=9 as=0.5 ps=3 w=1 l=0.15",
+    "X1 s g d vss sky130_fd_pr__nfet_01v8_lvt ad=0.25 pd=1 as=1.0 ps=5 w=1 l=0.15",
+]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["d first", "s first"])
+def test_merge_keeps_each_side_on_its_own_net(order):
+    lines = [".subckt cell d g s vss", *UNEQUAL_SIDES[::order], ".ends cell"]
+
+    [line] = transistors(merge(lines)).values()
+    fields = line.split()
+    drain, source = fields[1], fields[3]
+    areas = dict(field.split("=") for field in fields[6:10])
+
+    assert {drain: float(areas["ad"]), source: float(areas["as"])} == {"d": 3.0, "s": 0.75}
+    assert {drain: float(areas["pd"]), source: float(areas["ps"])} == {"d": 14.0, "s": 4.0}
 
 
 def test_merge_keeps_other_lengths_models_and_nets_apart():

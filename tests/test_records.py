@@ -1,9 +1,14 @@
-"""Mismatch and crossing records on hand-made sign-off folders."""
+"""Mismatch, crossing and forced-curve records on hand-made sign-off folders."""
+
+import re
+import shutil
 
 import pytest
 
 from measure import MeasureError
-from measure.records import crossings, main, mismatch, production, spread, vout_limit
+from measure.forced import Point, boot_vout_where_cross_reaches, read_record, windows
+from measure.records import config_corners, crossings, forced_record, main, mismatch, production, spread, vout_limit
+from test_benches import modes_record
 
 
 def write_samples(run, corner, values):
@@ -211,3 +216,231 @@ def test_production_missing_run_folder(tmp_path, capsys):
 def test_usage(capsys, arguments):
     assert main(arguments) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# forced-mode curves
+
+# amplitude, PCE cross and boot, vout cross and boot: boot 30 and 8 points worse at 0.7 and
+# 0.8 V peak, within 5 points at 0.9 and 1.0, and 9 and 14 points better from 1.1 V peak
+CURVE = (
+    (0.7, 80, 50, 0.50, 0.40),
+    (0.8, 78, 70, 0.58, 0.48),
+    (0.9, 75, 72, 0.65, 0.56),
+    (1.0, 70, 74, 0.71, 0.64),
+    (1.1, 66, 75, 0.76, 0.70),
+    (1.2, 62, 76, 0.80, 0.75),
+)
+
+
+def curve(rows=CURVE):
+    return [Point(*row) for row in rows]
+
+
+def test_windows_known_edges():
+    edges = windows(curve())
+
+    assert edges.rising_low == pytest.approx(0.58)
+    assert edges.rising_high == pytest.approx(0.76)
+    assert edges.falling_low == pytest.approx(0.48)
+    # the cross-coupled vout reaches 0.58 V at 0.8 V peak and 0.76 V at 1.1 V peak
+    assert edges.falling_high == pytest.approx(0.48)
+    assert edges.falling_high_late == pytest.approx(0.70)
+
+
+def test_windows_with_cross_and_boot_swapped():
+    swapped = [Point(amplitude, boot, cross, vout_boot, vout_cross)
+               for amplitude, cross, boot, vout_cross, vout_boot in CURVE]
+
+    edges = windows(swapped)
+
+    # Boot leads by 30 and 8 points at 0.7 and 0.8 V peak, and cross by 9 and 14 from 1.1 V.
+    assert edges.rising_low == pytest.approx(0.75)
+    assert edges.rising_high == pytest.approx(0.40)
+    assert edges.falling_low == pytest.approx(0.80)
+
+
+@pytest.mark.parametrize("first, second, rising_low, falling_low", [
+    ((0.50, 0.40), (0.58, 0.48), 0.58, 0.48),
+    ((0.62, 0.52), (0.58, 0.48), 0.62, 0.52),
+], ids=["higher at 0.8 V", "higher at 0.7 V"])
+def test_windows_take_highest_vout_in_both_orders(first, second, rising_low, falling_low):
+    rows = [CURVE[0][:3] + first, CURVE[1][:3] + second, *CURVE[2:]]
+
+    edges = windows(curve(rows))
+
+    assert edges.rising_low == pytest.approx(rising_low)
+    assert edges.falling_low == pytest.approx(falling_low)
+
+
+def test_windows_rising_held_at_070_alone():
+    # boot within 5 points at 0.7 V peak still leaves the rising transition above its cross vout
+    rows = [(0.7, 60, 58, 0.50, 0.45), (0.8, 58, 70, 0.55, 0.52), (0.9, 55, 72, 0.60, 0.58)]
+
+    edges = windows(curve(rows))
+
+    assert edges.rising_low == pytest.approx(0.50)
+    assert edges.rising_high == pytest.approx(0.55)
+    assert edges.falling_low is None
+    assert edges.falling_high == pytest.approx(0.45)
+
+
+def test_windows_boot_never_ahead():
+    edges = windows(curve(CURVE[:4]))
+
+    assert edges.rising_high is None
+    assert edges.falling_high_late is None
+
+
+def test_boot_vout_interpolated_where_cross_reaches():
+    points = curve()
+
+    # 0.68 V lies halfway between the cross vout at 0.9 and 1.0 V peak
+    assert boot_vout_where_cross_reaches(points, 0.68) == pytest.approx(0.60)
+    assert boot_vout_where_cross_reaches(points, 0.45) == pytest.approx(0.40)
+    assert boot_vout_where_cross_reaches(points, 0.81) is None
+
+
+def test_windows_need_070_first():
+    with pytest.raises(MeasureError, match="start at 0.8 V peak"):
+        windows(curve(CURVE[1:]))
+
+
+def write_forced_run(run, corner, rows=CURVE):
+    for amplitude, cross, boot, vout_cross, vout_boot in rows:
+        folder = run / "spec" / "forced" / f"{corner}_vdd_{amplitude:g}"
+        folder.mkdir(parents=True)
+        modes_record(folder, [("cross", amplitude, cross, vout_cross, 0.0), ("boot", amplitude, boot, vout_boot, 0.0)],
+                     name="forced")
+
+
+def forced_arguments(run, csv, corners="tt,fs_room"):
+    return ["forced", str(run), "--corners", corners, "--csv", str(csv), "--stamp", "stamp"]
+
+
+def test_forced_record_and_csv(tmp_path, capsys):
+    run = tmp_path / "run"
+    write_forced_run(run, "tt")
+    write_forced_run(run, "fs_room", [(amplitude, boot, cross, vout_boot, vout_cross)
+                                      for amplitude, cross, boot, vout_cross, vout_boot in CURVE])
+    csv = tmp_path / "forced.csv"
+
+    assert main(forced_arguments(run, csv)) == 0
+    text = capsys.readouterr().out
+
+    assert "| tt | 0.580 to 0.760 | 0.480 to 0.480 (no width) | 0.700 |" in text
+    assert "| fs_room | 0.750 to 0.400 (empty) | 0.800 to 0.800 (no width) | 0.500 |" in text
+    assert "| 0.80 | 78.0 | 70.0 | -8.0 | 0.580 | 0.480 |" in text
+    assert "failed" not in text
+
+    lines = csv.read_text().splitlines()
+    assert lines[0] == f"# written by python3 -m measure.records forced from {run}, stamp"
+    assert lines[1] == "corner,amplitude_v,pce_cross,pce_boot,vout_cross,vout_boot,ripple_cross_mv,ripple_boot_mv"
+    record = read_record(csv)
+    assert list(record) == ["tt", "fs_room"]
+    point = record["tt"][1]
+    assert (point.amplitude, point.pce_cross, point.pce_boot) == (0.8, pytest.approx(78), pytest.approx(70))
+    assert (point.vout_cross, point.vout_boot) == (pytest.approx(0.58, abs=1e-5), pytest.approx(0.48, abs=1e-5))
+
+
+def test_forced_missing_corner(tmp_path, capsys):
+    run = tmp_path / "run"
+    write_forced_run(run, "tt")
+    csv = tmp_path / "forced.csv"
+
+    assert main(forced_arguments(run, csv)) == 1
+    output = capsys.readouterr()
+
+    assert "| fs_room | failed | failed | failed |" in output.out
+    assert "| fs_room | no runs |" in output.out
+    assert "| tt | 0.580 to 0.760 |" in output.out
+    assert "1 corners have no whole forced curve" in output.err
+    assert list(read_record(csv)) == ["tt"]
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda folder: (folder / "forced.dat").unlink(), "tt_vdd_0.9: .*forced.dat: file not found"),
+    (lambda folder: (folder / "forced.dat").write_text("time vout\n0 1\n1e-6 1"), "tt_vdd_0.9: .*looks truncated"),
+    (lambda folder: shutil.rmtree(folder), "no run at 0.9 V peak"),
+], ids=["no waveform", "truncated", "amplitude missing"])
+def test_forced_failed_run(tmp_path, capsys, damage, reason):
+    run = tmp_path / "run"
+    write_forced_run(run, "tt")
+    write_forced_run(run, "fs_room")
+    damage(run / "spec" / "forced" / "tt_vdd_0.9")
+    csv = tmp_path / "forced.csv"
+
+    assert main(forced_arguments(run, csv)) == 1
+    output = capsys.readouterr().out
+
+    assert "| tt | failed | failed | failed |" in output
+    assert re.search(f"\\| tt \\| {reason}", output)
+    assert "| fs_room | 0.580 to 0.760 |" in output
+    record = read_record(csv)
+    assert [point.amplitude for point in record["tt"]] == [0.7, 0.8, 1.0, 1.1, 1.2]
+
+
+def test_forced_without_runs(tmp_path, capsys):
+    assert main(forced_arguments(tmp_path, tmp_path / "forced.csv")) == 1
+    assert "no forced runs" in capsys.readouterr().err
+    assert not (tmp_path / "forced.csv").exists()
+
+
+def test_forced_corners_from_configuration():
+    assert config_corners() == ["tt", "ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_room", "fs_hot"]
+
+
+@pytest.mark.parametrize("rows, line", [
+    (CURVE[:4], "| tt | above 0.580 | 0.480 to 0.480 (no width) | none |"),
+    ([(0.7, 60, 58, 0.50, 0.45), (0.8, 58, 70, 0.55, 0.52), (0.9, 55, 72, 0.60, 0.58)],
+     "| tt | 0.500 to 0.550 | below 0.450 | 0.520 |"),
+], ids=["boot never ahead", "no falling lower edge"])
+def test_forced_record_open_edges(rows, line):
+    assert line in forced_record({"tt": curve(rows)}, {}).splitlines()
+
+
+def write_modes_runs(run, corners=("fs_hot", "ss_hot"), amplitudes=(0.9, 1.0, 1.1)):
+    for corner in corners:
+        for index, amplitude in enumerate(amplitudes):
+            folder = run / "spec" / "modes" / f"{corner}_vdd_{amplitude:g}"
+            folder.mkdir(parents=True)
+            cross, boot = 70 - 4 * index, 64 + 4 * index
+            auto = cross if corner == "ss_hot" else boot
+            (folder / "post.log").write_text(
+                f"pce_auto_rising = {auto}\npce_auto = {auto}\npce_cross = {cross}\npce_boot = {boot}\n"
+                f"auto_vs_best = {auto - max(cross, boot)}\nflag_edges = {index if corner == 'fs_hot' else 0}\n")
+
+
+def test_crossings_with_skews_and_modes(tmp_path):
+    write_crossing_run(tmp_path)
+    for corner, (vt, vt_down) in {"fs_hot": (0.48, 0.47), "sf_cold": (0.71, 0.56)}.items():
+        folder = tmp_path / "spec" / "detector" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"vt = {vt}\nvt_down = {vt_down}\nhysteresis_mv = {1000 * (vt - vt_down)}\n")
+    write_modes_runs(tmp_path)
+
+    lines = crossings(tmp_path).splitlines()
+
+    assert "| fs_hot | 0.480 | 0.470 | 10 |" in lines
+    assert "| sf_cold | 0.710 | 0.560 | 150 |" in lines
+    first = lines.index("| Corner | Amplitude (V peak) | Forced cross (%) | Forced boot (%) | Automatic (%) "
+                        "| Automatic less best (points) | Flag edges |")
+    assert lines[first + 2:first + 8] == [
+        "| fs_hot | 0.9 | 70.0 | 64.0 | 64.0 | -6.0 | 0 |",
+        "| fs_hot | 1 | 66.0 | 68.0 | 68.0 | 0.0 | 1 |",
+        "| fs_hot | 1.1 | 62.0 | 72.0 | 72.0 | 0.0 | 2 |",
+        "| ss_hot | 0.9 | 70.0 | 64.0 | 70.0 | 0.0 | 0 |",
+        "| ss_hot | 1 | 66.0 | 68.0 | 66.0 | -2.0 | 0 |",
+        "| ss_hot | 1.1 | 62.0 | 72.0 | 62.0 | -10.0 | 0 |",
+    ]
+
+
+def test_crossings_modes_run_without_figures(tmp_path):
+    write_crossing_run(tmp_path)
+    write_modes_runs(tmp_path, corners=("fs_hot",))
+    (tmp_path / "spec" / "modes" / "fs_hot_vdd_1" / "post.log").write_text("pce_auto = 68\n")
+
+    text = crossings(tmp_path)
+
+    assert "| fs_hot | 1 | no figures: " in text
+    assert "no pce_cross, pce_boot, auto_vs_best, flag_edges" in text
+    assert "| fs_hot | 1.1 | 62.0 | 72.0 | 72.0 | 0.0 | 2 |" in text

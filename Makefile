@@ -18,6 +18,7 @@ $(BENCHES):
 test: extracted
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/skews.toml
 	signoff run signoff/core.toml
 
 # README tables, from the figures of the last sign-off run

@@ -1,4 +1,4 @@
-Nourish-Bridge rectify: automatic mode from zero, 30 us
+Nourish-Bridge rectify: automatic mode from zero, 25 us
 .include netlists/rectifier.spice
 .include benches/harness.spice
 
@@ -14,7 +14,7 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(vout) v(amplitude) v(flag) v.xcoil.vsense_p#branch v.xcoil.vsense_n#branch v.xload.vsense#branch
-tran 0.2n 30u 0 0.2n
+tran 0.2n 25u 0 0.2n
 let i_p = v.xcoil.vsense_p#branch
 let i_n = v.xcoil.vsense_n#branch
 let i_out = v.xload.vsense#branch

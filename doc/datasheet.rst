@@ -30,9 +30,10 @@ each half cycle, each gate driven by the opposite coil pin. M5 joins vx to vout.
 cross-coupled mode its gate is held at ground and it is a switch. In the bootstrapped mode its
 gate sits one source-gate drop of the diode M6 below vout, so M5 conducts only when vx rises a
 little above vout. Three body-bias cells (dbb) hold the wells of M1, M2 and M5. The detector
-compares vout with its transition through a divider and a long PMOS, and the mode control turns
-its decision into the gate drive of M5 with make-before-break timing. The README describes each
-block, and the layout is in ``doc/layout.png`` (198 x 450 um).
+compares a divided vout with the gate-source voltage of an NMOS, which switches the sensing PMOS
+into its load, and the mode control turns its decision into the gate drive of M5 with
+make-before-break timing. The README describes each block, and the layout is in
+``doc/layout.png`` (198 x 461 um).
 
 Pins
 ----
@@ -85,7 +86,7 @@ force_cross force_boot Mode                         Gate of M5
 
 In automatic mode the rectifier starts cross-coupled and turns bootstrapped once the mean vout
 rises through the rising transition. It returns to the cross-coupled mode when vout falls
-through the falling transition, which lies about 0.14 V lower. The flag follows the detector
+through the falling transition, which lies 0.12 to 0.14 V lower. The flag follows the detector
 in every mode, and the hysteresis follows the mode in use, so in a forced mode the flag
 switches at that mode's transition.
 
@@ -147,8 +148,8 @@ sigma of 3.8 mV at tt (30 fixed-seed samples of the detector testbench, schemati
 
 .. figure:: layout.png
 
-   The core as drawn in Magic by ``layout/core.tcl`` (198 x 450 um). Most of its area is the
-   two 30 pF MIM arrays of C1 and the boot hold capacitor.
+   The core as drawn in Magic by ``layout/core.tcl`` (198 x 461 um). The plates of the two 30 pF
+   MIM arrays of C1 and the boot hold capacitor take about a third of it.
 
 Behavioural model
 -----------------
@@ -311,7 +312,9 @@ the flag as a logic level against half of vout.
 The limits hold at every corner for the nominal part and for 10 fixed-seed mismatch samples at
 each corner and amplitude, each widened by 20 mV and rounded outward to 10 mV. They come from
 ``make production`` (records/production.md, commit 458f675, extracted core, production
-testbench ``benches/production.sp``):
+testbench ``benches/production.sp``). That record was made with the first detector and mode
+control and has not been run again with the present ones, so the limits below stand to be
+confirmed, most of all the waiting time of step 4, which depends on the mode control:
 
 ========= ===================================== ================ ===============
 Amplitude Step                                  Reading          Limit
@@ -340,7 +343,12 @@ What was not verified
 ---------------------
 
 - The resistance of the metal is not extracted. ``make layout`` prints an estimate for each
-  power path (0.26 to 0.43 ohm), against a budget of 0.5 ohm.
+  power path with the diffusion contacts counted, 0.39 to 0.47 ohm at the kit's high-resistance
+  corner against a budget of 0.5 ohm, except the vx paths from M1 or M2 to M5, which read
+  0.874 ohm there (0.653 ohm typical) because the contacts of those devices alone take 0.42 ohm.
+- The transitions were placed against forced-mode curves at the process corners and skews with
+  typical resistors at the skews. With low resistors at sf and 0 C the rising transition comes
+  within 3 mV of its window's upper edge.
 - The vertical PNP of each forward-biased well, which ngspice does not model, was worked by
   hand only (doc/design_review.rst, at most 10 uA from vout).
 - No noise analysis was run. ngspice devices are silent in transient, and the rectifier's

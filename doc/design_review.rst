@@ -181,7 +181,7 @@ output power at 0.7 V peak.
        The fall testbench at ss_cold now gives the well of M5 0.22 V below vout (extracted core),
        where the first design gave 0.12 V above it.
      - row well_after_fall at every corner (fall testbench); row auto_vs_best at ss_cold (modes,
-       after a spell at 1.8 V); planted fault well_sink_looped
+       after a spell at 1.8 V); planted fault well_sink_left_out
    * - 15
      - After the same step the mode control, supplied by vout at 0.34 V, took more than 14 us to
        raise cross and 13 us to drop the flag.
@@ -257,3 +257,179 @@ not only in a DC sweep, for the reason given in doc/failures.rst. The model is h
 transistors by model_pce at every corner (model testbench), its bootstrapped leak by
 boot_leak_180, which the planted fault i6_segments_short trips, and its fit by
 tests/test_model_fit.py.
+
+Review of the built specification
+---------------------------------
+
+The landed design was run again from a fresh clone and then case by case on the extracted core:
+the modes testbench between the listed amplitudes, the rectify and modes testbenches at sf and fs,
+an envelope fall over 2 us, and a probe of the mode control at fs and 85 C. The layout was traced
+in the GDS. The findings that the transitions and the layout answer are below (27 to 29 and 34
+belong to the model and to the transition trim, and 36 to the whole rectifier drawn).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Between the listed amplitudes the automatic mode missed the better forced mode by more
+       than 5 points. At ss_cold and 1.15 V peak it stayed cross-coupled (70.0 %) while forced
+       boot gave 76.7 %, because the rising transition (0.821 V) lay above the cross-coupled
+       vout there. The window had been read at the six listed amplitudes only.
+     - serious
+     - The forced-mode curves are recorded in 0.05 V steps at the locked corners and at sf and
+       fs at both temperature ends (records/forced.md, ``make forced``), and each transition is
+       placed in the window that they leave. The detector was redesigned for it (33). The auto
+       testbench now reads -0.04 points at ss_cold and 1.15 V peak (extracted core).
+     - rows auto_window_tt, auto_window_ss_cold and auto_window_ff_hot (signoff/rectifier.toml)
+       and auto_window of each skew (signoff/skews.toml), at the two amplitudes that bound each
+       window (auto testbench)
+   * - 24
+     - At fs and 27 C the rectifier cycled between the modes at 0.85 V peak (flag edges at 2.6,
+       12.3, 14.6, 21.8 and 24.0 us), because the bootstrapped vout at the switching amplitude
+       lay below the falling transition. Modes at 0.9 V peak read -5.5 points.
+     - serious
+     - The falling transition is placed below the bootstrapped vout at the amplitude where the
+       rising one is reached, at every corner and skew (33). The rectify testbench at fs and
+       27 C now shows no flag edge after start-up at 0.85 V peak.
+     - rows flag_edges_modes and flag_edges_rectify at every locked corner, flag_edges_rectify at
+       fs_room (signoff/skews.toml), auto_window_fs_room at 0.9 and 1.05 V peak
+   * - 25
+     - The substrate rings of M5, M6 and its series switch, the cross pull-down and the
+       generator's own ring around each of the 16 M3 and M4 blocks carried li but no metal to
+       vss. 931 of the 3526 um2 of n+ lay farther than 15 um from a tap tied by metal. DRC and
+       LVS can't see it.
+     - serious
+     - Every tap ring is tied to vss by metal, the generator's rings through their own contacts
+       and via1. layout/taps.py follows li and metal from the vss label to the p+ taps and prints
+       the farthest NMOS source or drain, or n-well edge, for each device group. The farthest is
+       5.7 um, inside an M3 or M4 block.
+     - ``make layout``, which fails above 15 um; row tap_distance of signoff/core.toml; planted
+       fault tap_tie_left_out
+   * - 26
+     - The power-path estimate left out the diffusion contacts (585 ohm a cut on p+, 185 ohm on
+       n+) and the high-resistance corner. Counted, vout reached 0.52 ohm and vx 0.72 ohm.
+     - moderate
+     - The estimate counts the contacts of each source and drain column, at typical and at the
+       high-resistance corner of the kit's extraction rules. The rf and vout headers were widened
+       and m3 added under vx and vout, which brings vout to 0.459 ohm at the high corner. The vx
+       paths stay at 0.874 ohm (0.653 typical), because the drain contacts of M1 or M2 and the
+       source contacts of M5 alone take 0.42 ohm there. Only larger devices would lower that, so
+       the path stands in signoff/pending.
+     - the table that ``make layout`` prints; signoff/pending
+   * - 30
+     - After a 2 us fall from 1.8 to 0.7 V peak at ss_cold, boot was left to decay from 0.37 V
+       after cross returned, and PCE took about 17 us to settle.
+     - minor
+     - The new mode control (32) drives boot low about 5 us after cross returns. A probe run of
+       the first mode control with boot clamped to ground showed that the decay did no harm: it
+       held the gate of M5 slightly below ground, which lifted PCE early, and the settling is set
+       by the well of M5 draining through its sink. After the 2 us fall at ss_cold PCE now takes
+       20.7 us to come within 1 point of its value at 40 us, against 10.3 us before
+       (doc/failures.rst). No row covers it.
+     - a scratch copy of the fall testbench with a 2 us envelope fall (ss_cold, extracted core)
+   * - 31
+     - Finding 14 named a fault that does not exist (well_sink_looped), the README said that most
+       of the core's area is MIM, and layout/fingers.py summed drain and source areas by position,
+       so both sides of M5 came out equal.
+     - minor
+     - Mended. The merged M5 now has 348 and 365 um2 on its two sides.
+     - tests/test_fingers.py (unequal sides, both ways round)
+   * - 32
+     - At fs and 85 C, after a step from 1.8 to 0.7 V peak, det stayed high and so did the flag,
+       yet want fell and cross rose: the two off pfet_01v8_lvt of the pull-up of want_n leaked
+       more than two on nfet_01v8_lvt in series pulled down at a 0.48 V gate. The rectifier ran
+       cross-coupled while the flag reported bootstrapped.
+     - serious
+     - cross and boot now come straight from the Schmitt output through one gate each, untimed
+       pull-ups are pfet_01v8, and each timed edge is a narrow lvt PMOS over an NMOS about
+       twenty times wider (doc/failures.rst). The levels testbench supplies the mode control at
+       0.40 and 0.48 V of vout in nine input states. Its worst level was a node at the wrong rail
+       at ff_hot, fs_room and fs_hot before, and is 0.03 of vout or less at every corner and skew.
+     - rows logic_levels (levels testbench) and flag_matches_mode (fall testbench) at every
+       corner and skew
+   * - 33
+     - No divider tap or R3a setting could place the rising transition at fs and at ss_cold
+       together. fs at 27 C needed it above 0.633 V and ss_cold below about 0.78 V, a ratio of
+       1.23 or less, and the detector gave 1.35 (0.821 against 0.607 V), because pfet_01v8_lvt
+       moves 0.155 V at fs. Its sigma at fs was 19 mV.
+     - serious
+     - The divider now drives an nfet_01v8_lvt gain stage (M9 with R4), whose drain drives the
+       gate of M7. The transition is mostly the gate-source voltage of M9 scaled by the divider,
+       with about a fifth of the lvt PMOS shift through M7. The hysteresis is a step of the
+       divider ratio (M8) and of R3 (M8b). Reviewed before it was built (37 to 41).
+     - records/forced.md and the detector testbench at every corner and skew; the rows of 23
+       and 24; records/mismatch.md
+   * - 35
+     - The new rows at every amplitude step, skew, trim setting and frequency would cost about
+       611 CPU minutes against 109 and the 150 budget.
+     - serious
+     - CI holds the locked rows, the two amplitudes that bound each corner's window on the short
+       auto testbench, and the short testbenches of the skew findings in signoff/skews.toml. The
+       dense curves, the crossings and the mismatch record are make targets. The README gives the
+       CPU time of ``.ci/run``.
+     - the CPU time of ``.ci/run`` in the README
+
+Review of the new detector
+--------------------------
+
+Before it was built, the change to the detector went to a reviewer who had only the
+specification, the plan and a note of the change with its simulated transitions. The reviewer
+worked the cases by hand and ran ten short simulations of the detector with the mode control
+(detector testbench, schematic), among them the resistor extremes at sf and fs, ripple on the
+supply, a start-up and a fall from an ideal source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The current of M9 is set by the absolute value of R4, so the transition now moves with the
+       resistor corner. At sf and 0 C with low resistors the rising transition reads 0.762 V
+       against 0.747 V with typical ones, 3 mV under the top of its window (0.765 V), less than
+       three sigma.
+     - serious
+     - Not changed in the design. Every window is met with three sigma at the corners and skews
+       that the plan names, where the skews run with typical resistors. The resistor extremes at
+       the skews are recorded by ``make crossings`` and written in the README as the thinnest
+       margin.
+     - records/crossings.md (sf_cold with low resistors, sf_hot with high ones, fs_hot with low
+       ones)
+   * - 38
+     - The planned trim no longer works as planned. Through R3 a 30 mV step would need the trip
+       current of M7 changed about 47 times, and an NMOS across part of the upper R2 would stay
+       off in the bootstrapped mode.
+     - moderate
+     - The trim, which comes next, acts on M9 instead (extra fingers switched by NMOS in their
+       sources, which are referred to ground, or segments of R4). Nothing is built for it here.
+     - the trim's own rows, when it is built
+   * - 39
+     - The specification describes the detector as a resistor divider R1/R2 driving a sensing
+       PMOS with load R3. Here the divider drives M9, which drives M7.
+     - moderate
+     - Accepted as a departure and written in the README and the datasheet. The divider still
+       sets the transition, M7 still senses into R3 and drives the Schmitt input, and no other
+       arrangement of divider, PMOS and R3 could meet the windows at ss_cold and fs (33).
+     - README, How it works
+   * - 40
+     - The new transistors had no junction areas.
+     - minor
+     - Added, with the rule of the other cells.
+     - reading of cells/detector.spice
+   * - 41
+     - Several figures in the note were wrong: the idle current at tt is 12.8 uA, not 14.5 uA,
+       and a 10 um unit of res_high_po_0p35 is 12.3 kohm in the kit's model, not 9.6 kohm.
+     - minor
+     - The comments of cells/detector.spice give the model's values, and the README gives the
+       idle current of the sign-off run.
+     - row idle_current (idle testbench)

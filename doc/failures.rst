@@ -63,6 +63,14 @@ asleep after a fall the sink current lifted the gate to 60 to 90 mV and cross re
 With the forward body bias M5 no longer needs 3600 um at ss_cold, so it went to 2400 um (2.8 %,
 and 77.6 % forced cross at ss_cold and 0.7 V peak).
 
+**The vx paths stayed over 0.5 ohm once the diffusion contacts were counted.** The estimate that
+``make layout`` prints now counts each source and drain column (585 ohm a cut on p+, 185 ohm on n+,
+840 and 280 ohm at the high-resistance corner). Widening the rf and vout headers and adding m3
+under vx and vout brought every other path under the budget, and vx from 0.717 to 0.653 ohm
+(typical). The drain contacts of M1 or M2 and the source contacts of M5 alone come to 0.42 ohm at
+the high corner, so vx reads 0.874 ohm there. Only more contact area, that is larger devices, would
+lower it, and the path stands in signoff/pending.
+
 Detector
 --------
 
@@ -124,6 +132,37 @@ the core's row agrees with Magic's own netlist within 0.15 points.
 block after the flattened schematic (xswitch_gate), so the modes testbench lost its probe of the
 gate of M5 and stopped. The gate is now a port of output_switch, and the core names it gate.
 
+**No divider or load could place the transition at ss_cold and at fs together.** The forced-mode
+curves in 0.05 V steps (records/forced.md) leave the rising transition 0.659 to 0.793 V at ss_cold,
+0.633 to 0.705 V at fs and 27 C and 0.615 to 0.765 V at sf and 0 C. The lvt M7 gave 0.831, 0.634 and
+0.885 V on the detector testbench, because pfet_01v8_lvt moves 0.155 V at fs and -0.149 V at sf
+while the crossing hardly moves. DC runs of single devices at the eight corners (3 uA, W/L = 4 for
+PMOS and 1 for NMOS) showed pfet_01v8 and nfet_01v8_lvt moving far less at the skews, but a
+standard-threshold PMOS needs 1.17 V at tt, so any series drop puts the transition far above
+0.7 V. The transition is now set by an NMOS stage (M9 and R4) between the divider and M7.
+
+**The first NMOS stage could not pull the gate of M7 low.** With a 100 kohm degeneration resistor
+in the source of M9, meant to give the lvt PMOS a fixed share of the transition, a DC probe at tt
+showed the drain of M9 stopping at 0.18 V, the drop across that resistor, so M7 saw at most vout
+less 0.18 V and the transition followed the PMOS again (0.852 V at ss_cold, 0.896 V at sf_cold).
+The resistor went, and the PMOS share now comes from the slope of drive against vout.
+
+**A wide M7 tripped on its own leak at 85 C.** With M7 at 64/0.5 um and R3 at 400 um, a DC probe
+at ff_hot showed det at 0.4 of vout at a vout of 0.40 V with only 23 mV across the gate of M7. The
+flag then rose wherever the logic first ran. M7 is 16/1 um.
+
+**The detector latched high at start-up with a large divider step.** With the tap stepping from
+0.63 to 0.95 of vout (a ratio of 1.5), the flag rose at 0.46 V on the detector testbench at every
+corner. The ramp starts at 0.3 V, where the logic holds cross low, so the detector starts with the
+bootstrapped tap, and its falling transition (0.43 V) lay below the vout at which the logic wakes.
+The step is now 15/19 to 57/61, a ratio of 1.18.
+
+**Hysteresis from the divider alone varied from 87 to 146 mV over the corners.** The step of the
+divider acts on M9, so where M7 sets more of the transition (sf, slow lvt PMOS) the hysteresis
+shrank, and the falling transition at sf and 85 C came within 2 mV of the bootstrapped vout at its
+switching amplitude. M8b now also switches R3b, which acts on M7. The hysteresis is 93 to 145 mV on
+the detector testbench, and the least margin to a window edge 15 mV, at 3 sigma of 2 mV.
+
 Mode control
 ------------
 
@@ -148,6 +187,34 @@ pfet_01v8.
 about 5 nA/um, so the logic took more than 2 us to follow an edge. The Schmitt input and the
 select stacks are stacked lvt devices, which leak little. About 2 us remains at ss_cold and
 0.5 V.
+
+**The mode control lost a level at fs and 85 C.** After a step from 1.8 to 0.7 V peak det stayed
+high, and so did the flag, yet want fell and cross rose: the two off pfet_01v8_lvt of the pull-up
+of want_n, at fs the fastest lvt PMOS of the kit, leaked more than two on nfet_01v8_lvt in series
+drove at a 0.48 V gate (fall testbench with the nodes of the mode control saved). A DC view at the
+eight corners and skews gave an off pfet_01v8_lvt about ten times the drive of an on
+nfet_01v8_lvt at 0.40 V and fs. The decision and want stages are gone: cross and boot now come
+straight from the Schmitt output through one gate each, so the flag, cross and boot can't
+disagree. Untimed pull-ups are pfet_01v8, and the timed edges use a narrow lvt PMOS over an NMOS
+about twenty times wider. The levels testbench (benches/levels.sp, nine input states at 0.40 and
+0.48 V of vout) gave a worst level of 1.00 of vout (a node at the wrong rail) at ff_hot, fs_room
+and fs_hot before, and 0.03 or less at every corner and skew after.
+
+**A standard-threshold pull-up on boot collapsed vout after a fall.** With pfet_01v8 as the last
+boot pull-up, boot could not follow vout down after a step from 1.8 to 0.7 V peak at ss_cold,
+held the gate of M5 through C1 and took vout to 0.07 V. The pull-up stays an lvt PMOS (48 um),
+and its pull-down is 768 um to hold boot low against the 15 uA that it leaks at fs, 85 C and
+0.40 V.
+
+**Driving boot low after a fall lengthened the settling of PCE.** After a 2 us fall of the coil
+envelope from 1.8 to 0.7 V peak at ss_cold, the new driver takes boot low about 5 us after cross
+returns. PCE then took 20.7 us after the fall to come within 1 point of its value at 40 us
+(78.3 %), where the first mode control, which left boot to decay from 0.37 V, took 10.3 us
+(78.9 %). A probe of the first mode control with boot clamped to ground 0.7 us after cross
+returned gave 22.1 us as well. While boot decays, C1 holds the gate of M5 about 35 mV below
+ground for some 10 us, which lifts PCE early, and once that is gone PCE creeps up as the well of
+M5 drains through its sink. So the decay did no harm, and the settling is set by the well.
+Nothing was changed for it, and no row covers this settling.
 
 Model
 -----

@@ -505,9 +505,15 @@ def fall(directory, periods=20):
             "well_lift_v": mean(time, wave["well"] - vout, start, stop),
             "vout_after": mean(time, vout, start, stop),
         }
-        mode = mode_from_gate(mean(time, wave["gate"], start, stop))
-        state = flag_state(time, vout, wave["flag"], start, stop, "settled window after the step")
-        figures["flag_matches_mode"] = int(state == mode)
+        # A flag or gate that reports no mode does not agree with the mode. It reads 0 rather than
+        # stopping the measurement, so the other figures of the run still print.
+        try:
+            mode = mode_from_gate(mean(time, wave["gate"], start, stop))
+            state = flag_state(time, vout, wave["flag"], start, stop, "settled window after the step")
+            figures["flag_matches_mode"] = int(state == mode)
+        except MeasureError as error:
+            print(f"measure: {path}: flag_matches_mode is 0: {error}", file=sys.stderr)
+            figures["flag_matches_mode"] = 0
 
         # logic after the step, against half of vout
         figures["cross_return_us"] = 1e6 * _settles_after(time, wave["cross"] - vout / 2, step, "cross", path)

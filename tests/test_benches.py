@@ -902,24 +902,26 @@ def test_fall_flag_against_gate_of_m5(tmp_path, flag, gate, matches):
     assert fall(tmp_path)["flag_matches_mode"] == matches
 
 
-def test_fall_gate_between_modes_fails(tmp_path, capsys):
+def test_fall_gate_between_modes_reads_no_match(tmp_path, capsys):
     fall_record(tmp_path, [(0, 1.0)], [(0, 0.0)], gate=0.07)
 
-    with pytest.raises(MeasureError, match="gate of M5 averages 0.07 V"):
-        fall(tmp_path)
-    assert main(["fall", "--dir", str(tmp_path)]) != 0
-    assert capsys.readouterr().out == ""
+    figures = fall(tmp_path)
+    assert figures["flag_matches_mode"] == 0
+    assert "gate of M5 averages 0.07 V" in capsys.readouterr().err
+    assert "well_lift_v" in figures
 
 
 @pytest.mark.parametrize("flag, message", [
     ([(0, 0.0), *edge(11.5e-6, 0.0, 0.5)], "undecided level"),
     ([(0, 0.0), *edge(11.5e-6, 0.0, 1.0, width=1e-13)], "changes state"),
 ], ids=["undecided", "changes"])
-def test_fall_flag_without_state_fails(tmp_path, flag, message):
+def test_fall_flag_without_state_reads_no_match(tmp_path, capsys, flag, message):
     fall_record(tmp_path, [(0, 1.0)], flag)
 
-    with pytest.raises(MeasureError, match=message):
-        fall(tmp_path)
+    figures = fall(tmp_path)
+    assert figures["flag_matches_mode"] == 0
+    assert message in capsys.readouterr().err
+    assert "cross_return_us" in figures
 
 
 @pytest.mark.parametrize("amplitude, message", [

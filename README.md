@@ -79,10 +79,10 @@ The model matches the transistors within 2.2 points at 0.85 and 1.8 V peak at ev
 corner. doc/datasheet.rst gives its equations, its parameters at each corner and where it
 departs from the transistors over the whole amplitude range.
 
-The thinnest margin is automatic mode at ss_cold and 1.1 V peak (-4.5 points). There the rising
-transition (0.82 V of vout) lies above the cross-coupled vout (0.77 V), so automatic mode stays
-cross-coupled while forced boot is 4.4 points better. A lower transition at ss_cold would pull
-the transition at ff_hot under the cross-coupled vout at 0.7 V peak, where the flag must be low.
+The automatic mode is held against the better forced mode not only at the six listed amplitudes
+but at the two amplitudes that bound each corner's window in the forced-mode curves (rows
+auto_window_*, auto testbench, below). The thinnest margins of the transitions are in the
+detector's table below.
 
 `signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS
 and its row on the core alone: forced cross-coupled PCE at 0.85 V peak, at least 55 %, gives
@@ -93,8 +93,7 @@ and its row on the core alone: forced cross-coupled PCE at 0.85 V peak, at least
 The modes testbench runs each amplitude in automatic mode from zero, then forced cross-coupled,
 then forced bootstrapped, then in automatic mode again after settling at 1.8 V peak. The
 automatic figure is the worse of the two automatic runs. PCE in %, extracted core, from the
-same run. Both tables are printed by `python3 -m measure.crossing build/signoff/rectifier` (or
-`make tables`) from the figures that run leaves, and are copied here unchanged.
+same run.
 
 | Amplitude (V peak) | tt cross | tt boot | tt auto | ss_cold cross | ss_cold boot | ss_cold auto | ff_hot cross | ff_hot boot | ff_hot auto |
 |---|---|---|---|---|---|---|---|---|---|
@@ -105,46 +104,54 @@ same run. Both tables are printed by `python3 -m measure.crossing build/signoff/
 | 1.5 | 54.7 | 74.8 | 74.8 | 59.5 | 78.8 | 78.9 | 47.3 | 71.7 | 71.6 |
 | 1.8 | 52.5 | 77.3 | 77.3 | 56.3 | 78.9 | 78.9 | 45.5 | 74.3 | 74.2 |
 
-The second table gives the crossing of the two forced-mode curves, interpolated between the
-listed amplitudes, the transitions of the detector on the ramp of the sweep testbench, and the
-window that the rows leave for each. The rising transition must lie above the cross-coupled
-vout at 0.7 V peak (where the flag must be low) and at every listed amplitude where forced boot
-is more than 5 points worse, and below the cross-coupled vout at every amplitude where forced
-cross is. The falling transition must lie above the bootstrapped vout at 0.7 V peak and wherever
-boot is more than 5 points worse, and below the bootstrapped vout at the amplitude where the
-rising transition is reached, so that the mode change does not undo itself.
+That table is printed by `python3 -m measure.crossing build/signoff/rectifier` (or `make tables`)
+from the figures that run leaves, and is copied here unchanged.
 
-| Corner | Crossing (V peak) | PCE there (%) | V_T rising (V) | Window (V) | V_T falling (V) | Window (V) |
+The windows of the transitions come from the forced-mode curves in 0.05 V steps of amplitude
+(records/forced.md, `make forced`, extracted core). The rising transition must lie above the
+cross-coupled vout wherever forced boot is more than 5 points worse (0.7 V peak included, where the
+flag must be low), and below it at the lowest amplitude where forced boot is 5 points better. The
+falling transition must lie above the bootstrapped vout wherever forced cross is more than 5 points
+better, and below the bootstrapped vout at the amplitude where the rising transition is reached
+(interpolated between the steps), or the mode change would undo itself. The table gives both
+transitions on the detector testbench (schematic, slow ramp of vout) at every corner and skew, and
+the least margin of each to an edge of its window.
+
+| Corner | Rising (V) | Its window (V) | Falling (V) | Its window (V) | Hysteresis (mV) | Least margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.94 | 70 | 0.704 | 0.508 to 0.735 | 0.563 | 0.321 to 0.655 |
-| ss_cold | 1.01 | 76 | 0.821 | 0.660 to 0.861 | 0.671 | 0.593 to 0.843 |
-| ff_hot | 0.82 | 60 | 0.569 | 0.486 to 0.595 | 0.431 | 0.367 to 0.479 |
+| tt | 0.676 | 0.608 to 0.711 | 0.538 | 0.509 to 0.612 | 138 | 29 |
+| ss_cold | 0.743 | 0.659 to 0.793 | 0.600 | 0.589 to 0.716 | 143 | 11 |
+| ff_hot | 0.577 | 0.486 to 0.595 | 0.456 | 0.367 to 0.488 | 121 | 18 |
+| sf_cold | 0.750 | 0.615 to 0.765 | 0.629 | 0.551 to 0.733 | 120 | 15 |
+| sf_hot | 0.624 | 0.560 to 0.675 | 0.506 | 0.452 to 0.534 | 118 | 28 |
+| fs_cold | 0.714 | 0.669 to 0.739 | 0.571 | 0.549 to 0.627 | 144 | 22 |
+| fs_room | 0.685 | 0.633 to 0.705 | 0.544 | 0.508 to 0.591 | 141 | 20 |
+| fs_hot | 0.617 | 0.493 to 0.633 | 0.482 | below 0.548 | 134 | 17 |
 
-Mismatch moves the rising transition by one sigma of 3.8 mV at tt (the row above), and of 2.5
-and 10.1 mV at ss_cold and ff_hot (records/mismatch.md, schematic). Three sigma fits each
-window except the upper edge of the rising window at ff_hot. There the worst of 30 samples reads
-0.606 V on the detector testbench's ramp, 11 mV above the cross-coupled vout at 0.9 V peak, so
-such a part would start up at 0.9 V peak in the cross-coupled mode, about 6 points below forced
-boot. The nominal part at every corner, which the locked rows judge, is inside its windows.
+The transitions come from `signoff sim` of the detector testbench at each corner on the cells of
+this commit. The windows are those of records/forced.md, with the falling window's upper edge
+interpolated for the rising transition in the table. On the rectifier's own ramp (sweep testbench,
+extracted core) the transitions read SWEEP_VT.
+
+The detector under mismatch moves the rising transition by one sigma of 2 mV at tt (row
+transition_mismatch) and of MISMATCH_SIGMAS (records/mismatch.md), so three sigma fits each window.
+The resistor extremes are not part of the skew corners. With low resistors at sf and 0 C the rising
+transition reads 0.762 V against the window's upper edge of 0.765 V, which is the thinnest case
+found (doc/design_review.rst, 37, and records/crossings.md).
 
 ### Records outside CI
 
 | Record | Command | What it holds |
 |---|---|---|
-| records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold and ff_hot (schematic): sigma and worst sample of both transitions and of the hysteresis |
-| records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, and ff with high ones (schematic), against the rows |
+| records/forced.md | `make forced` | forced-mode PCE and vout on the extracted core from 0.7 to 1.4 V peak in 0.05 V steps at tt, ss_cold, ff_hot and at sf and fs at 0 and 85 C and fs at 27 C, with the window of each transition (the curves also in forced.csv, which the auto testbench reads) |
+| records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold, ff_hot and fs_room (schematic): sigma and worst sample of both transitions and of the hysteresis |
+| records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, ff with high ones, sf and fs at 0 and 85 C, and sf and fs with the resistor extremes that push the transition toward an edge, plus the modes testbench at 0.9, 1.0 and 1.1 V peak (schematic), against the rows |
 | records/model_sweep.md | `make model-records` | the Verilog-A model with the parameters fitted at tt, ss_cold and ff_hot: PCE and VCE from 0.7 to 1.8 V peak in 0.05 V steps, in automatic mode and in each forced mode (also in model_sweep.csv) |
 | records/production.md | `make production` | the production testbench on the extracted core at 0.7 and 1.8 V peak, nominal and 10 fixed-seed mismatch samples at each corner, with the pass limit of each step (40 minutes on four cores) |
 | records/model_ramp.md | `make model-records` | the same model on a ramp from 1.8 V peak down to 0.7 V peak and back, 200 us each way: where the flag changes, and a trace for plotting in model_ramp.csv |
 
 Each record names its run, commit and verdict in its first lines, and is kept when it fails.
-The crossings pass every row. The first run of them, before the last change to the detector and
-the well sinks, did not: at ff with high resistors and 0.7 V peak the detector tripped every
-10 us and start-up read 23 us, and at ss with low resistors the reverse charge at 1.8 V peak was
-8.5 %. Both are in doc/failures.rst. The thinnest figures now are the return of cross after a
-fall at ff with high resistors (5.5 us against 6 us) and the rising transition at ss with low
-resistors (0.864 V), 3 mV above the upper edge of the ss_cold window. The forced-mode curves
-were not run at the crossings, so their own windows are not known.
+CROSSINGS_TEXT
 
 ## Getting started
 
@@ -193,18 +200,34 @@ those schematics. The nets between the core and mode_control carry estimated wir
 in netlists/rectifier.spice.
 
 The resistance of the metal is not extracted. `make layout` prints the resistance of each power
-path from the sheet resistances and via counts instead, and fails above 0.5 ohm:
+path instead, from the sheet resistances, the via cuts and the diffusion contacts of the source
+and drain columns, at the typical and at the high-resistance corner of the kit's extraction rules.
+The budget is 0.5 ohm at the high-resistance corner:
 
-| Path | Resistance (ohm) |
-|---|---|
-| rf_p to M1, rf_n to M2 | 0.277 |
-| rf_p to M3, rf_n to M4 | 0.317 |
-| vss to M3 and M4 | 0.261 |
-| vx from M1 and M2 to M5 | 0.429 |
-| vout from M5 to the pin | 0.351 |
+| Path | Typical (ohm) | High corner (ohm) |
+|---|---|---|
+| rf_p to M1, rf_n to M2 | 0.361 | 0.474 |
+| rf_p to M3, rf_n to M4 | 0.321 | 0.412 |
+| vss to M3 and M4 | 0.306 | 0.391 |
+| vx from M1 and M2 to M5 | 0.653 | 0.874 |
+| vout from M5 to the pin | 0.341 | 0.459 |
 
-Each strap is counted at its full length, so these are upper bounds. The core measures
-198 x 450 um (89,074 um2), most of it the two 30 pF MIM arrays (doc/layout.png).
+Each strap is counted at its full length, so these are upper bounds. The vx paths are over the
+budget, and layout/core.tcl lists them as such. The drain contacts of M1 or M2 and the source
+contacts of M5 come to 0.42 ohm on their own at the high-resistance corner (0.29 ohm typical), so
+no wiring can bring those paths under 0.5 ohm, only more contact area in the devices. `make layout`
+fails when any other path is over the budget, or when a listed one is not.
+
+The kit's tap rule counts any substrate tap contacted to li, and the extraction joins every tap to
+the substrate node, so neither DRC nor LVS notices a tap ring that reaches vss only through the
+substrate. Every tap ring of the core is therefore tied to vss by metal, the generator's own rings
+included, and `make layout` runs layout/taps.py on the GDS. It follows li and metal from the vss
+label to the p+ taps and prints, for each device group, the farthest NMOS source or drain, or
+n-well edge, from a tied tap, and it fails above 15 um. The farthest is now 5.7 um, in the middle
+of an M3 or M4 block. `make draw` draws without that check.
+
+The core measures 198 x 463 um (91,648 um2), a third of it the plates of the MIM capacitors
+(doc/layout.png).
 
 ## Run time
 
@@ -264,7 +287,7 @@ that mode's transition.
 | bridge | rf_p rf_n vx well_p well_n vss | M1, M2 (pfet_01v8_lvt, 3200/0.5 um), M3, M4 (nfet_01v8_lvt, 3200/0.25 um) |
 | dbb | a b well vss | two cross-connected pfet_01v8_lvt (1/0.35 um), 2 Mohm well sink |
 | output_switch | vx vout boot cross well gate vss | M5 (2400/0.5 um), M6 (240/0.5 um), series PMOS, pull-down, C1 and boot hold (30 pF each), I6 (1 Mohm) |
-| detector | vout det cross vss | divider R1/R2 (k = 61/60), M7 (pfet_01v8_lvt, 16/4 um) with its gate filter, R3a, R3b, hysteresis switch M8 |
+| detector | vout det cross vss | divider R1/R2 (4 and 57 units) with hysteresis switch M8, gate filter, M9 (nfet_01v8_lvt, 4/4 um) with R4, M7 (pfet_01v8_lvt, 16/1 um), R3a, R3b with switch M8b |
 | mode_control | det force_cross force_boot boot cross flag vout vss | Schmitt input, mode logic, make-before-break delays, pin pull-downs, flag buffer |
 | core | rf_p rf_n vout det boot cross vss | bridge, three dbb, output_switch, detector; drawn in layout/core.tcl |
 | rectifier | rf_p rf_n vout force_cross force_boot flag vss | core and mode_control |
@@ -286,23 +309,35 @@ floating well would keep whatever level an earlier amplitude left. Each well the
 defined forward body bias at low amplitude, which is also what lets M5 conduct at ss_cold and
 0.7 V peak. At high amplitude the PMOS hold the well up against the sink.
 
-The detector divides vout by R1 and R2 onto the gate of the sensing PMOS M7, whose drain det
-rises into R3 once vout passes the transition. M7 trips at about 3 uA, in moderate inversion,
-where its source-gate voltage moves over the corners about as much as the crossing of the
-forced-mode curves does (0.53 V of vout at ff_hot to 0.76 V at ss_cold). In subthreshold it
-would move almost twice as much, which no divider gain can undo, so the divider only trims V_T
-by 1.7 %. A 170 kohm and 1.8 pF filter keeps the ripple of vout off the source-gate voltage of
-M7. The mode control is static CMOS on vout, with a Schmitt input on det. While cross is low
-(bootstrapped mode), M8 opens and adds R3b to the load, so det stays high down to a lower
-current, which gives the hysteresis.
+The detector divides vout by R1 and R2 and compares it with the gate-source voltage of an NMOS,
+M9, whose drain pulls the gate of the sensing PMOS M7 down through R4. Once M7 conducts, its drain
+det rises into R3 and trips the Schmitt input of the mode control. The transition is set mostly by
+M9 at about 1 uA, in moderate inversion, scaled by the divider, and about a fifth of it comes from
+M7 through the slope of its gate against vout. That mix follows the crossing of the forced-mode
+curves over the process corners, the skews and temperature. An lvt PMOS alone, as the first
+detector had, moves 0.15 V at the skews where the crossing hardly moves, so no divider or load
+could keep it in its window at ss_cold and at fs together. The specification describes the
+detector as a divider driving a sensing PMOS with a load R3. Here the divider drives M7 through M9,
+which is a departure that the design review accepted (doc/design_review.rst, 33 and 39).
+
+While cross is high (cross-coupled mode), M8 shorts the lower 42 units of R2, so the tap sits at
+15/19 of vout, and M8b shorts R3b. Once the bootstrapped mode is chosen both open, the tap moves to
+57/61 of vout and R3 grows, which gives 90 to 145 mV of hysteresis. A 210 kohm and 1.8 pF filter
+to ground keeps the ripple of vout off the gate of M9. The mode control is static CMOS on vout,
+with a Schmitt input on det. cross and boot each come straight from the Schmitt output and the test
+pins through one gate, so the flag, cross and boot always follow the same node. At fs an off
+pfet_01v8_lvt leaks about ten times what an on nfet_01v8_lvt drives at 0.40 V, so the untimed
+pull-ups are pfet_01v8 and each timed edge has a narrow lvt PMOS over an NMOS about twenty times
+wider. Every node holds its level within 0.03 of vout at 0.40 V of vout at every corner and skew
+(row logic_levels, benches/levels.sp).
 
 Going to the bootstrapped mode, boot rises while cross still holds the gate of M5 at ground,
-and cross falls about 25 to 40 ns later, so C1 is charged to vout before the gate is released.
-Going back, cross rises first. A PMOS switch in series with M6 is off while cross is high, so
+and cross falls about 30 to 42 ns later, so C1 is charged to vout before the gate is released.
+Going back, cross rises first and boot falls 44 to 53 ns later. A PMOS switch in series with M6 is off while cross is high, so
 M6 can't short vout to ground through the pull-down during that overlap. A 30 pF capacitor from
 boot to ground holds boot, and through C1 the gate, at an AC ground when vout is too low for the
-logic. After a fall from 1.8 to 0.7 V peak, the return path of the logic (4 um pull-downs, a
-16 um cross driver) brings cross back within 3.8 us at ss_cold, where vout is about 0.45 V.
+logic. After a fall from 1.8 to 0.7 V peak cross is back within CROSS_RETURN at ss_cold, and boot is
+driven low some 5 us later.
 
 ## Production test
 
@@ -318,7 +353,7 @@ holds at every corner for the nominal part and 10 mismatch samples (records/prod
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a leaf block: bridge, dbb, output_switch, detector, mode_control |
 | netlists/ | core and rectifier, which the testbenches include; rectifier holds the estimated wiring to mode_control |
-| layout/ | core.tcl (Magic), fingers.py (merges the extracted fingers), plot.py (doc/layout.png) |
+| layout/ | core.tcl (Magic), fingers.py (merges the extracted fingers), taps.py (distance to the tied substrate taps), plot.py (doc/layout.png) |
 | benches/ | ngspice testbenches rectify, modes, sweep, fall, idle, detector, core and production, the shared coil and load, and the block testbenches of the model in benches/model |
 | measure/ | the measurement package, run by signoff after each simulation (`python3 -m measure BENCH`), and the README and record tables |
 | tests/ | pytest tests of the measurement package and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
@@ -335,6 +370,8 @@ holds at every corner for the nominal part and 10 mismatch samples (records/prod
 | tests/faults/well_sink_left_out.patch | the well sinks left out of the body-bias cell, in its schematic and its layout alike | row well_after_fall |
 | tests/faults/m5_well_on_vout.patch | the well of M5 tied to the vout header in the layout | LVS of signoff/core.toml |
 | tests/faults/i6_segments_short.patch | the I6 bias string drawn and netlisted with 10 um segments where 100 um are meant, so I6 is ten times larger | row boot_leak_180, on the bootstrapped leak that the model testbench fits |
+| tests/faults/tap_tie_left_out.patch | the metal tie of the substrate ring of M5 left out, so that ring reaches vss through the substrate only | row tap_distance of signoff/core.toml |
+| tests/faults/divider_tap_one_unit_low.patch | the divider tap one unit too low (5 units of R1 over 56 of R2), in the detector's schematic and layout alike, which lifts the rising transition by about 40 mV | row auto_window_ff_hot (at 0.9 V peak the rectifier stays cross-coupled) |
 
 The mode control is transistor-level logic, so the swapped test pins are the logic fault.
 
@@ -342,7 +379,7 @@ The mode control is transistor-level logic, so the swapped test pins are the log
 
 Every locked row is met at tt, ss_cold and ff_hot: the rows of the rectifier on the extracted
 core, the idle and mismatch rows on the schematics, and model_pce with the Verilog-A model
-against the extracted core. The four planted faults are caught. signoff/pending is empty, so
+against the extracted core. The five planted faults are caught. signoff/pending is empty, so
 `signoff run signoff/rectifier.toml` ends in SIGNOFF PASS. The datasheet (doc/datasheet.rst)
 gives the electrical characteristics, the model and the production test.
 

@@ -183,6 +183,15 @@ def check_sequence(segments, expected):
         raise MeasureError(f"the segments are {_describe(found)}, where {_describe(expected)} are expected")
 
 
+def checked_segments(wave, expected):
+    """The segments of a record, checked against expected(first amplitude)."""
+    segments = split_segments(wave)
+    if not segments:
+        raise MeasureError("no segment of steady pins and amplitude")
+    check_sequence(segments, expected(segments[0].amplitude))
+    return segments
+
+
 def second_half(segment, what):
     return (segment.start + segment.stop) / 2, segment.stop, what
 
@@ -206,10 +215,7 @@ def modes(directory, periods=20):
         vout = wave["vout"]
 
         # sequence
-        segments = split_segments(wave)
-        if not segments:
-            raise MeasureError("no segment of steady pins and amplitude")
-        check_sequence(segments, expected_modes(segments[0].amplitude))
+        segments = checked_segments(wave, expected_modes)
         measured = {
             "auto_rising": segments[0],
             "cross": segments[1],
@@ -284,11 +290,8 @@ def auto(directory, periods=20, corner=None, amplitude=None, record=RECORD):
     path = Path(directory) / "auto.dat"
     wave = read_waveform(path, MODES_COLUMNS)
     with _blame(path):
-        segments = split_segments(wave)
-        if not segments:
-            raise MeasureError("no segment of steady pins and amplitude")
+        segments = checked_segments(wave, expected_automatic)
         level = segments[0].amplitude
-        check_sequence(segments, expected_automatic(level))
         rising, falling = segments[0], segments[-1]
 
         power = Power(wave)
@@ -327,11 +330,7 @@ def forced(directory, periods=20):
     with _blame(path):
         time = wave.time
         vout = wave["vout"]
-        segments = split_segments(wave)
-        if not segments:
-            raise MeasureError("no segment of steady pins and amplitude")
-        level = segments[0].amplitude
-        check_sequence(segments, [("cross", level), ("boot", level)])
+        segments = checked_segments(wave, lambda level: [("cross", level), ("boot", level)])
 
         power = Power(wave)
         figures = {}
@@ -585,11 +584,7 @@ def production(directory, periods=20):
         vout = wave["vout"]
         flag = wave["flag"]
 
-        segments = split_segments(wave)
-        if not segments:
-            raise MeasureError("no segment of steady pins and amplitude")
-        amplitude = segments[0].amplitude
-        check_sequence(segments, [(mode, amplitude) for mode, _ in PRODUCTION_STEPS])
+        segments = checked_segments(wave, lambda level: [(mode, level) for mode, _ in PRODUCTION_STEPS])
 
         figures = {}
         for (_, step), segment in zip(PRODUCTION_STEPS, segments):

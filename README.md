@@ -84,6 +84,15 @@ but at the two amplitudes that bound each corner's window in the forced-mode cur
 auto_window_*, auto testbench, below). The thinnest margins of the transitions are in the
 detector's table below.
 
+`signoff run signoff/skews.toml` runs the process skews sf and fs at 0 and 85 C and fs at 27 C on
+the extracted core, with the short testbenches of what failed there before: the automatic mode at
+the bounds of the window at fs and 27 C, flag edges after a start-up at 0.85 V peak there, the
+flag against the mode after a fall, and the logic levels at 0.40 and 0.48 V of vout. SKEWS_RESULT
+The automatic mode at the window bounds of the other skews was run once with the same testbench
+(`signoff run signoff/skews.toml` on commit 07156c4, when those rows were still in it): the worst
+reads -0.30 points at sf and 0 C (0.85 V peak), -1.47 at sf and 85 C (1.0 V), -0.40 at fs and 0 C
+(1.1 V) and +0.13 at fs and 85 C (0.7 V). They are kept out of CI for its time.
+
 `signoff run signoff/core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS
 and its row on the core alone: forced cross-coupled PCE at 0.85 V peak, at least 55 %, gives
 74.8 % (tt), 82.6 % (ss_cold) and 58.2 % (ff_hot) on the extracted core, merged.
@@ -108,7 +117,9 @@ That table is printed by `python3 -m measure.crossing build/signoff/rectifier` (
 from the figures that run leaves, and is copied here unchanged.
 
 The windows of the transitions come from the forced-mode curves in 0.05 V steps of amplitude
-(records/forced.md, `make forced`, extracted core). The rising transition must lie above the
+(records/forced.md, `make forced`, extracted core of commit a8c5dd1, before the detector and the
+mode control of this release, which take no part in a forced mode beyond driving the gate of M5
+and which the auto rows compare against). The rising transition must lie above the
 cross-coupled vout wherever forced boot is more than 5 points worse (0.7 V peak included, where the
 flag must be low), and below it at the lowest amplitude where forced boot is 5 points better. The
 falling transition must lie above the bootstrapped vout wherever forced cross is more than 5 points
@@ -131,10 +142,14 @@ the least margin of each to an edge of its window.
 The transitions come from `signoff sim` of the detector testbench at each corner on the cells of
 this commit. The windows are those of records/forced.md, with the falling window's upper edge
 interpolated for the rising transition in the table. On the rectifier's own ramp (sweep testbench,
-extracted core) the transitions read SWEEP_VT.
+extracted core) the transitions read 0.671 and 0.529 V at tt, 0.737 and 0.591 V at ss_cold, and 0.572 and
+0.448 V at ff_hot (`signoff sim` of the sweep testbench on this commit). The ramp lowers the
+falling reading by a few mV through the gate filter.
 
-The detector under mismatch moves the rising transition by one sigma of 2 mV at tt (row
-transition_mismatch) and of MISMATCH_SIGMAS (records/mismatch.md), so three sigma fits each window.
+The detector under mismatch moves the rising transition by one sigma of 2.0 mV at tt (row
+transition_mismatch) and of 1.8, 2.2 and 2.1 mV at ss_cold, ff_hot and fs_room, and the falling one
+by 1.6 to 2.5 mV (records/mismatch.md), so three sigma fits each window. The thinnest is the
+falling transition at ss_cold, 11 mV above its lower edge against three sigma of 7.5 mV.
 The resistor extremes are not part of the skew corners. With low resistors at sf and 0 C the rising
 transition reads 0.762 V against the window's upper edge of 0.765 V, which is the thinnest case
 found (doc/design_review.rst, 37, and records/crossings.md).

@@ -241,7 +241,7 @@ label to the p+ taps and prints, for each device group, the farthest NMOS source
 n-well edge, from a tied tap, and it fails above 15 um. The farthest is now 5.7 um, in the middle
 of an M3 or M4 block. `make draw` draws without that check.
 
-The core measures 198 x 463 um (91,648 um2), a third of it the plates of the MIM capacitors
+The core measures 198 x 461 um (91,272 um2), a third of it the plates of the MIM capacitors
 (doc/layout.png).
 
 ## Run time
@@ -394,11 +394,16 @@ The mode control is transistor-level logic, so the swapped test pins are the log
 
 Every locked row is met at tt, ss_cold and ff_hot: the rows of the rectifier on the extracted
 core, the idle and mismatch rows on the schematics, and model_pce with the Verilog-A model
-against the extracted core. The five planted faults are caught. signoff/pending is empty, so
-`signoff run signoff/rectifier.toml` ends in SIGNOFF PASS. The datasheet (doc/datasheet.rst)
-gives the electrical characteristics, the model and the production test.
+against the extracted core. The rows of the project's own are met there and at the skews of
+signoff/skews.toml, and the six planted faults are caught. The one open item in signoff/pending is
+the resistance estimate of the vx paths (0.874 ohm at the high-resistance corner against the
+0.5 ohm budget), which is a budget of the project and no row, so every configuration ends in
+SIGNOFF PASS. The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model
+and the production test.
 
 Not verified: the metal resistance (only the estimate above), the vertical PNP of each
 forward-biased well, which ngspice does not model (worked by hand in doc/design_review.rst, at
-most 10 uA from vout), noise, and any coil frequency or load other than those characterised.
-doc/datasheet.rst lists these with the limits of the model.
+most 10 uA from vout), noise, the resistor extremes at the skews beyond records/crossings.md, the
+production test with the present detector and mode control (records/production.md is older), and
+any coil frequency or load other than those characterised. doc/datasheet.rst lists these with the
+limits of the model.

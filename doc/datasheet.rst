@@ -94,7 +94,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one run of ``signoff run signoff/rectifier.toml`` by ``.ci/run``
-on a fresh clone of commit 4a07154 (2026-12-23), in which each testbench of the whole
+on a fresh clone of commit 1c860c2 (2026-12-24), in which each testbench of the whole
 rectifier simulates the extracted core (C-only extraction of the drawn core, fingers merged)
 with mode_control as a schematic. Min and max are over the three corners, with the corner that
 gives each. The table was printed by ``python3 -m measure.datasheet build/signoff/rectifier``
@@ -103,30 +103,31 @@ from that run's folder.
 ===================================================  ===============  ========  ===============  ======
 Characteristic                                       Min              Typ (tt)  Max              Unit
 ===================================================  ===============  ========  ===============  ======
-PCE, automatic mode, 0.85 V peak                     60.7 (ff_hot)    74.9      83.0 (ss_cold)   %
-PCE, automatic mode, 1.3 V peak                      69.3 (ff_hot)    73.2      77.2 (ss_cold)   %
-PCE, automatic mode, 1.8 V peak                      74.2 (ff_hot)    77.3      78.9 (ss_cold)   %
-VCE, 0.7 V peak                                      68.3 (ss_cold)   72.5      72.5 (tt)        %
-vout, 0.7 V peak                                     0.478 (ss_cold)  0.508     0.508 (tt)       V
-vout, 1.8 V peak                                     1.201 (ff_hot)   1.210     1.232 (ss_cold)  V
+PCE, automatic mode, 0.85 V peak                     60.9 (ff_hot)    74.9      82.8 (ss_cold)   %
+PCE, automatic mode, 1.3 V peak                      69.5 (ff_hot)    73.1      77.3 (ss_cold)   %
+PCE, automatic mode, 1.8 V peak                      74.5 (ff_hot)    77.3      78.9 (ss_cold)   %
+VCE, 0.7 V peak                                      68.0 (ss_cold)   72.5      72.5 (tt)        %
+vout, 0.7 V peak                                     0.476 (ss_cold)  0.507     0.507 (tt)       V
+vout, 1.8 V peak                                     1.202 (ff_hot)   1.211     1.233 (ss_cold)  V
 vout ripple, peak to peak, 1.8 V peak                66 (ff_hot)      66        68 (ss_cold)     mV
-reverse charge, share of forward charge, 1.8 V peak  2.1 (ss_cold)    2.1       3.2 (ff_hot)     %
-start-up to 90 % of vout, 0.7 V peak                 0.20 (ff_hot)    0.42      5.10 (ss_cold)   us
-start-up to 90 % of vout, 1.8 V peak                 0.49 (ff_hot)    0.71      1.04 (ss_cold)   us
-rising transition (vout, flag goes high)             0.569 (ff_hot)   0.704     0.821 (ss_cold)  V
-falling transition (vout, flag goes low)             0.431 (ff_hot)   0.563     0.671 (ss_cold)  V
-automatic less the better forced mode, 1.1 V peak    -4.5 (ss_cold)   -0.8      -0.1 (ff_hot)    points
-vout dip at a mode change, 1.8 V peak                30 (ff_hot)      33        35 (ss_cold)     mV
+reverse charge, share of forward charge, 1.8 V peak  2.0 (ss_cold)    2.1       2.9 (ff_hot)     %
+start-up to 90 % of vout, 0.7 V peak                 0.20 (ff_hot)    0.42      4.81 (ss_cold)   us
+start-up to 90 % of vout, 1.8 V peak                 0.53 (ff_hot)    0.68      0.86 (ss_cold)   us
+rising transition (vout, flag goes high)             0.572 (ff_hot)   0.671     0.737 (ss_cold)  V
+falling transition (vout, flag goes low)             0.448 (ff_hot)   0.529     0.591 (ss_cold)  V
+automatic less the better forced mode, 1.1 V peak    -1.3 (tt)        -1.3      -0.1 (ff_hot)    points
+vout dip at a mode change, 1.8 V peak                30 (ff_hot)      34        36 (ss_cold)     mV
 vout less gate of M5, forced boot, 1.8 V peak        0.05 (ff_hot)    0.22      0.36 (ss_cold)   V
-cross back high after a fall from 1.8 to 0.7 V peak  1.5 (tt)         1.5       3.8 (ss_cold)    us
-model PCE less transistors' PCE, 0.85 V peak         -2.2 (ss_cold)   -1.6      -0.8 (ff_hot)    points
-model PCE less transistors' PCE, 1.8 V peak          -1.4 (tt)        -1.4      -0.3 (ss_cold)   points
+cross back high after a fall from 1.8 to 0.7 V peak  1.0 (tt)         1.0       4.0 (ss_cold)    us
+model PCE less transistors' PCE, 0.85 V peak         -2.1 (ss_cold)   -1.7      -0.6 (ff_hot)    points
+model PCE less transistors' PCE, 1.8 V peak          -1.5 (tt)        -1.5      -0.4 (ss_cold)   points
 ===================================================  ===============  ========  ===============  ======
 
-The detector and body-bias cells, the mode control and the bias of M6 draw 11.2 uA from a 1.3 V
+The detector and body-bias cells, the mode control and the bias of M6 draw 12.2 uA from a 1.3 V
 output at tt (idle testbench, schematic). Under mismatch the rising transition moves by one
-sigma of 3.8 mV at tt (30 fixed-seed samples of the detector testbench, schematic), and of
-2.5 and 10.1 mV at ss_cold and ff_hot (records/mismatch.md).
+sigma of 2.0 mV at tt (30 fixed-seed samples of the detector testbench, schematic), and of
+1.8, 2.2 and 2.1 mV at ss_cold, ff_hot and fs at 27 C (records/mismatch.md). The transitions
+at the skews and their windows are in the README.
 
 .. figure:: pce_amplitude.png
 
@@ -243,10 +244,10 @@ vth_b (V)                                 0.170  0.119    0.182
 vth_b_slope                               0.087  0.155    0.005
 n_b                                       1.53   1.59     1.50
 g_off (uS/V)                              13.37  8.19     29.13
-vt_up (V)                                 0.717  0.833    0.586
-vt_down (V)                               0.562  0.670    0.433
-g_cross (uS)                              4.02   2.73     17.20
-g_boot (uS)                               8.60   7.78     15.31
+vt_up (V)                                 0.677  0.744    0.578
+vt_down (V)                               0.536  0.598    0.454
+g_cross (uS)                              5.27   3.54     15.23
+g_boot (uS)                               9.36   8.49     13.10
 c_in (pF)                                 12.93  13.31    13.12
 c_vx (pF)                                 5.93   5.93     7.01
 path resistance at 0.85 V of drive (ohm)  13.7   15.3     13.0
@@ -269,12 +270,12 @@ points.
 =======  ==================  ==================  ==============  ===================  ===================  ===============
 Corner   Amplitude (V peak)  PCE, extracted (%)  PCE, model (%)  Difference (points)  vout, extracted (V)  vout, model (V)
 =======  ==================  ==================  ==============  ===================  ===================  ===============
-tt       0.85                74.9                73.2            -1.6                 0.608                0.604
-tt       1.8                 77.3                75.9            -1.4                 1.210                1.192
-ss_cold  0.85                82.8                80.6            -2.2                 0.625                0.621
-ss_cold  1.8                 79.0                78.6            -0.3                 1.232                1.228
-ff_hot   0.85                60.7                59.9            -0.8                 0.477                0.477
-ff_hot   1.8                 74.2                73.8            -0.5                 1.201                1.189
+tt       0.85                74.8                73.2            -1.7                 0.608                0.604
+tt       1.8                 77.3                75.9            -1.5                 1.211                1.191
+ss_cold  0.85                82.6                80.5            -2.1                 0.625                0.621
+ss_cold  1.8                 78.9                78.6            -0.4                 1.233                1.228
+ff_hot   0.85                60.9                60.2            -0.6                 0.476                0.481
+ff_hot   1.8                 74.5                73.9            -0.5                 1.202                1.189
 =======  ==================  ==================  ==============  ===================  ===================  ===============
 
 
@@ -314,7 +315,10 @@ each corner and amplitude, each widened by 20 mV and rounded outward to 10 mV. T
 ``make production`` (records/production.md, commit 458f675, extracted core, production
 testbench ``benches/production.sp``). That record was made with the first detector and mode
 control and has not been run again with the present ones, so the limits below stand to be
-confirmed, most of all the waiting time of step 4, which depends on the mode control:
+confirmed, most of all the waiting time of step 4, which depends on the mode control. With the
+present mode control, force_boot does not take effect at 0.7 V peak at ss_cold (the sign-off run
+above reads 0.478 V in forced boot against 0.475 V in forced cross), so step 3 and step 2 less
+step 3 at 0.7 V peak would fail there:
 
 ========= ===================================== ================ ===============
 Amplitude Step                                  Reading          Limit

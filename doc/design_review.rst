@@ -400,9 +400,12 @@ supply, a start-up and a fall from an ideal source.
        three sigma.
      - serious
      - Not changed in the design. Every window is met with three sigma at the corners and skews
-       that the plan names, where the skews run with typical resistors. The resistor extremes at
-       the skews are recorded by ``make crossings`` and written in the README as the thinnest
-       margin.
+       that the plan names, where the skews run with typical resistors. ``make crossings`` now runs
+       the resistor extremes at the skews (schematic). sf at 0 C with low resistors reads 0.764 V
+       against 0.765 V and still switches at 1.1 V peak (-0.1 points). fs at 85 C with low
+       resistors stays cross-coupled at 0.9 V peak, 4.5 points below forced boot. sf at 85 C with
+       high resistors cycles between the modes at 0.9 V peak (-3.9 points), which stands in
+       signoff/pending.
      - records/crossings.md (sf_cold with low resistors, sf_hot with high ones, fs_hot with low
        ones)
    * - 38

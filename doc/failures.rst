@@ -163,6 +163,14 @@ shrank, and the falling transition at sf and 85 C came within 2 mV of the bootst
 switching amplitude. M8b now also switches R3b, which acts on M7. The hysteresis is 93 to 145 mV on
 the detector testbench, and the least margin to a window edge 15 mV, at 3 sigma of 2 mV.
 
+**The modes cycle at sf, 85 C with high resistors and 0.9 V peak.** The crossings run (schematic)
+showed 4 flag edges in the settled automatic windows of the modes testbench there. A look at vout,
+the flag and the gate of M5 in that run showed the mode switching to bootstrapped at about 0.62 V,
+vout then sinking over some 8 us to 0.511 V (0.497 V at the ripple's low point), and the mode
+returning to cross there, every 10 us. What sets that slow sinking was not probed. The detector testbench reads the
+falling transition at that corner at 0.492 V, so in the rectifier it lies higher than the
+testbench shows. Not mended, and listed in signoff/pending.
+
 Mode control
 ------------
 
@@ -215,6 +223,15 @@ returned gave 22.1 us as well. While boot decays, C1 holds the gate of M5 about 
 ground for some 10 us, which lifts PCE early, and once that is gone PCE creeps up as the well of
 M5 drains through its sink. So the decay did no harm, and the settling is set by the well.
 Nothing was changed for it, and no row covers this settling.
+
+**force_boot stopped taking effect at 0.7 V peak and ss_cold.** The sign-off run after the new mode
+control showed forced boot at 0.7 V peak at ss_cold with the gate of M5 at -1 mV and vout at
+0.478 V, the cross-coupled level (modes testbench, extracted core), where the first mode control
+gave a bootstrapped vout near 0.31 V. At tt the gate reached only 0.19 V. The levels testbench
+sets each state at 1.2 V of vout and only then lowers it, so it shows that a level holds, not that
+the logic can switch at 0.47 V of vout. The nodes of the mode control were not probed in that
+run, and the pfet_01v8 pull-ups chosen for the leak at fs and 85 C are the suspect. No row covers a forced mode at 0.7 V peak. Not mended,
+and listed in signoff/pending.
 
 Model
 -----

@@ -27,7 +27,7 @@ on a wide-harvesting-range CMOS rectifier with a fully cross-coupled and a boots
 ## Results
 
 Every figure in this table comes from one run of `signoff run signoff/rectifier.toml` by
-`.ci/run` on a fresh clone of commit 4a07154 (2026-12-23). The Source column says what was
+`.ci/run` on a fresh clone of commit 1c860c2 (2026-12-24). The Source column says what was
 simulated. **Extracted** means the whole rectifier with the extracted core (the layout of
 layout/core.tcl, C-only extraction by Magic, fingers merged) and mode_control as a schematic,
 which is the one block that is not drawn, so the sign-off tool prints "met on the schematic"
@@ -38,44 +38,55 @@ and the worst column is the worst of tt, ss_cold (0 C) and ff_hot (85 C).
 
 | Row | Limit | Testbench | Source | tt | Worst corner | Status |
 |---|---|---|---|---|---|---|
-| PCE at 0.85 V peak | at least 55 % | rectify | extracted | 74.9 % | 60.7 % (ff_hot) | met |
-| PCE at 1.8 V peak | at least 60 % | rectify | extracted | 77.3 % | 74.2 % (ff_hot) | met |
-| VCE at 0.7 V peak | at least 35 % | rectify | extracted | 72.5 % | 68.3 % (ss_cold) | met |
-| automatic less the better forced mode, 0.7 to 1.8 V peak | at least -5 points | modes | extracted | -0.8 | -4.5 (ss_cold, 1.1 V) | met |
-| reverse charge at 1.8 V peak | at most 5 % | rectify | extracted | 2.1 % | 3.2 % (ff_hot) | met |
-| start-up to 90 % at 0.7 V peak | at most 20 us | rectify | extracted | 0.42 us | 5.1 us (ss_cold) | met |
-| start-up to 90 % at 1.8 V peak, through the mode change | at most 20 us | rectify | extracted | 0.71 us | 1.0 us (ss_cold) | met |
-| mode changes on a 0.7 to 1.8 to 0.7 V ramp | exactly 2 | sweep | extracted | 2 | 2 | met |
-| automatic-mode PCE, 0.7 to 1.8 V peak, typical | at least 55 % | modes | extracted | 71.5 % | | met |
-| automatic-mode PCE, 0.7 to 1.8 V peak | at least 55 % | modes | extracted | 71.5 % | 62.0 % (ff_hot, 0.9 V) | met |
-| detector and body-bias current at 1.3 V | at most 20 uA | idle | schematic | 11.2 uA | | met |
-| transition under mismatch, one sigma of 30 samples | at most 0.05 V | detector | schematic | 3.8 mV | | met |
-| model PCE against the transistors, 0.85 and 1.8 V peak | at most 3 points | model | model against extracted | 1.6 and 1.4 points | 2.2 points (ss_cold, 0.85 V) | met |
-| automatic-mode PCE at 1.3 V peak (stretch) | at least 70 % | modes | extracted | 73.2 % | | met |
-| gate of M5 in forced cross, 1.8 V peak | within 0.1 V of ground | modes | extracted | 0.00 V | 0.00 V | met |
-| vout less gate of M5 in forced boot, 1.8 V peak | 0 to 0.7 V | modes | extracted | 0.22 V | 0.05 V (ff_hot) | met |
-| gate of M5 in forced boot, 0.9 V peak | at least 0.1 V | modes | extracted | 0.36 V | 0.27 V (ss_cold) | met |
+| PCE at 0.85 V peak | at least 55 % | rectify | extracted | 74.9 % | 60.9 % (ff_hot, 0.85 V) | met |
+| PCE at 1.8 V peak | at least 60 % | rectify | extracted | 77.3 % | 74.5 % (ff_hot, 1.8 V) | met |
+| VCE at 0.7 V peak | at least 35 % | rectify | extracted | 72.5 % | 68.0 % (ss_cold, 0.7 V) | met |
+| automatic less the better forced mode, 0.7 to 1.8 V peak | at least -5 points | modes | extracted | -1.3 | -2.3 (ss_cold, 0.7 V) | met |
+| reverse charge at 1.8 V peak | at most 5 % | rectify | extracted | 2.1 % | 2.9 % (ff_hot, 1.8 V) | met |
+| start-up to 90 % at 0.7 V peak | at most 20 us | rectify | extracted | 0.42 us | 4.81 us (ss_cold, 0.7 V) | met |
+| start-up to 90 % at 1.8 V peak, through the mode change | at most 20 us | rectify | extracted | 0.68 us | 0.86 us (ss_cold, 1.8 V) | met |
+| mode changes on a 0.7 to 1.8 to 0.7 V ramp | exactly 2 | sweep | extracted | 2 | 2 (tt) | met |
+| automatic-mode PCE, 0.7 to 1.8 V peak, typical | at least 55 % | modes | extracted | 70.9 % | 70.9 % (tt, 1.1 V) | met |
+| automatic-mode PCE, 0.7 to 1.8 V peak | at least 55 % | modes | extracted | 70.9 % | 62.1 % (ff_hot, 0.9 V) | met |
+| detector and body-bias current at 1.3 V | at most 20 uA | idle | schematic | 12.2 uA | 12.2 uA (tt) | met |
+| transition under mismatch, one sigma of 30 samples | at most 0.05 V | detector | schematic | 2.0 mV | 2.0 mV (tt) | met |
+| model PCE against the transistors, 0.85 and 1.8 V peak | at most 3 points | model | model against extracted | 1.7 | 2.1 (ss_cold, 0.85 V) | met |
+| automatic-mode PCE at 1.3 V peak (stretch) | at least 70 % | modes | extracted | 73.1 % | 73.1 % (tt, 1.3 V) | met |
+| gate of M5 in forced cross, 1.8 V peak | within 0.1 V of ground | modes | extracted | 0.00 V | 0.00 V (ff_hot, 1.8 V) | met |
+| vout less gate of M5 in forced boot, 1.8 V peak | 0 to 0.7 V | modes | extracted | 0.22 V | 0.05 V (ff_hot, 1.8 V) | met |
+| gate of M5 in forced boot, 0.9 V peak | at least 0.1 V | modes | extracted | 0.36 V | 0.26 V (ss_cold, 0.9 V) | met |
 | flag low at 0.7 V peak on the ramp | low | sweep | extracted | low | low | met |
 | flag low at 0.7 V peak after start-up | low | rectify | extracted | low | low | met |
 | flag high at 1.8 V peak on the ramp | high | sweep | extracted | high | high | met |
-| dip of vout at a mode change | at most 40 mV | modes | extracted | 33 mV | 35 mV (ss_cold, 1.8 V) | met |
-| well of M5 less vout, 8 us after a fall from 1.8 to 0.7 V peak | at most 0 V | fall | extracted | -0.25 V | -0.09 V (ff_hot) | met |
-| cross back high after that fall | at most 6 us | fall | extracted | 1.5 us | 3.8 us (ss_cold) | met |
-| flag low after that fall | at most 6 us | fall | extracted | 1.3 us | 2.6 us (ss_cold) | met |
-| reverse leak of the bootstrapped M5, DC fit at vout 1.2 V, vx 0.5 V below | at most 60 uA | model | schematic (output_switch) | 13.7 uA | 36.1 uA (ff_hot) | met |
+| dip of vout at a mode change | at most 40 mV | modes | extracted | 39 mV | 39 mV (tt, 0.7 V) | met |
+| automatic less the better forced mode at the window's bounds, tt (0.85, 1.05 V peak) | at least -5 points | auto | extracted | -1.9 | -1.9 (tt, 1.05 V) | met |
+| the same at ss_cold (0.9, 1.15 V peak) | at least -5 points | auto | extracted |  | -0.2 (ss_cold, 0.9 V) | met |
+| the same at ff_hot (0.7, 0.9 V peak) | at least -5 points | auto | extracted |  | 0.1 (ff_hot, 0.9 V) | met |
+| flag edges in the settled automatic windows of the modes testbench | none | modes | extracted | 0 | 0 (tt, 0.7 V) | met |
+| flag edges in the second half of a start-up | none | rectify | extracted | 0 | 0 (tt, 0.7 V) | met |
+| worst logic level of the mode control at 0.40 and 0.48 V of vout, share of vout | at most 0.1 | levels | schematic | 0.004 | 0.007 (ff_hot, 0.4 V) | met |
+| well of M5 less vout, 8 us after a fall from 1.8 to 0.7 V peak | at most 0 V | fall | extracted | -0.24 V | -0.09 V (ff_hot) | met |
+| cross back high after that fall | at most 6 us | fall | extracted | 1.0 us | 4.0 us (ss_cold) | met |
+| flag low after that fall | at most 6 us | fall | extracted | 0.9 us | 3.3 us (ss_cold) | met |
+| flag agrees with the gate of M5 after that fall | agrees | fall | extracted | agrees | agrees | met |
+| reverse leak of the bootstrapped M5, DC fit at vout 1.2 V, vx 0.5 V below | at most 60 uA | model | schematic (output_switch) | 13.7 uA | 36.1 uA (ff_hot, 1.8 V) | met |
 
 The rows after the stretch row are the project's own. Three make sure that each test pin
 really forces its mode, three that the flag has the right sense, which the locked rows alone
 would not notice. The droop row holds the dip of vout at a mode change to half of the least
-static hysteresis. The next three catch a well that remembers a high amplitude and a mode
-control that can't leave the bootstrapped state after a fall. The last holds the leak of the
+static hysteresis. The three auto_window rows hold the automatic mode at the two amplitudes that
+bound each corner's window, from zero and after 1.8 V peak, against the forced-mode record. The
+flag-edge rows catch a mode that cycles at a fixed amplitude, and logic_levels a mode control
+node that loses its level at a low vout. The next four catch a well that remembers a high
+amplitude and a mode control that can't leave the bootstrapped state after a fall, or whose flag
+disagrees with the gate of M5 there. The last holds the leak of the
 bootstrapped M5 to what would spend the whole 5 % reverse-charge limit at 1.8 V peak if it
 flowed for a whole period (60 uA at the 1.2 mA of that amplitude), and is the row that the
 planted I6 fault trips. The idle testbench counts the mode control and the bias of M6 along
 with the detector and the body-bias cells, so its figure is a little above what the
 specification asks about.
 
-The model matches the transistors within 2.2 points at 0.85 and 1.8 V peak at every
+The model matches the transistors within 2.1 points at 0.85 and 1.8 V peak at every
 corner. doc/datasheet.rst gives its equations, its parameters at each corner and where it
 departs from the transistors over the whole amplitude range.
 
@@ -87,7 +98,8 @@ detector's table below.
 `signoff run signoff/skews.toml` runs the process skews sf and fs at 0 and 85 C and fs at 27 C on
 the extracted core, with the short testbenches of what failed there before: the automatic mode at
 the bounds of the window at fs and 27 C, flag edges after a start-up at 0.85 V peak there, the
-flag against the mode after a fall, and the logic levels at 0.40 and 0.48 V of vout. SKEWS_RESULT
+flag against the mode after a fall, and the logic levels at 0.40 and 0.48 V of vout. It passes
+at every skew (figures in the run of `.ci/run` below).
 The automatic mode at the window bounds of the other skews was run once with the same testbench
 (`signoff run signoff/skews.toml` on commit 07156c4, when those rows were still in it): the worst
 reads -0.30 points at sf and 0 C (0.85 V peak), -1.47 at sf and 85 C (1.0 V), -0.40 at fs and 0 C
@@ -106,12 +118,12 @@ same run.
 
 | Amplitude (V peak) | tt cross | tt boot | tt auto | ss_cold cross | ss_cold boot | ss_cold auto | ff_hot cross | ff_hot boot | ff_hot auto |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.7 | 81.3 | 51.2 | 80.9 | 78.4 | 47.7 | 76.8 | 65.4 | 56.4 | 65.4 |
-| 0.9 | 72.2 | 69.6 | 72.2 | 81.2 | 75.3 | 81.0 | 55.8 | 62.1 | 62.0 |
-| 1.1 | 63.1 | 72.4 | 71.5 | 72.2 | 76.6 | 72.1 | 50.7 | 66.3 | 66.2 |
-| 1.3 | 57.3 | 73.3 | 73.2 | 64.5 | 77.1 | 77.2 | 48.7 | 69.4 | 69.3 |
-| 1.5 | 54.7 | 74.8 | 74.8 | 59.5 | 78.8 | 78.9 | 47.3 | 71.7 | 71.6 |
-| 1.8 | 52.5 | 77.3 | 77.3 | 56.3 | 78.9 | 78.9 | 45.5 | 74.3 | 74.2 |
+| 0.7 | 81.1 | 60.8 | 80.8 | 78.4 | 78.9 | 76.7 | 65.5 | 56.5 | 65.5 |
+| 0.9 | 72.2 | 69.8 | 72.1 | 81.0 | 76.6 | 80.9 | 55.8 | 62.2 | 62.1 |
+| 1.1 | 62.9 | 72.2 | 70.9 | 71.9 | 76.5 | 76.1 | 50.7 | 66.4 | 66.4 |
+| 1.3 | 57.1 | 73.3 | 73.1 | 64.4 | 76.9 | 77.3 | 48.6 | 69.5 | 69.5 |
+| 1.5 | 54.6 | 74.8 | 74.8 | 59.3 | 78.7 | 79.0 | 47.2 | 71.9 | 71.9 |
+| 1.8 | 52.4 | 77.3 | 77.3 | 56.1 | 78.9 | 78.9 | 45.3 | 74.5 | 74.5 |
 
 That table is printed by `python3 -m measure.crossing build/signoff/rectifier` (or `make tables`)
 from the figures that run leaves, and is copied here unchanged.
@@ -151,8 +163,8 @@ transition_mismatch) and of 1.8, 2.2 and 2.1 mV at ss_cold, ff_hot and fs_room, 
 by 1.6 to 2.5 mV (records/mismatch.md), so three sigma fits each window. The thinnest is the
 falling transition at ss_cold, 11 mV above its lower edge against three sigma of 7.5 mV.
 The resistor extremes are not part of the skew corners. With low resistors at sf and 0 C the rising
-transition reads 0.762 V against the window's upper edge of 0.765 V, which is the thinnest case
-found (doc/design_review.rst, 37, and records/crossings.md).
+transition reads 0.764 V against the window's upper edge of 0.765 V, and at sf, 85 C with high
+resistors the modes cycle at 0.9 V peak (records/crossings.md, doc/design_review.rst, 37).
 
 ### Records outside CI
 
@@ -166,16 +178,24 @@ found (doc/design_review.rst, 37, and records/crossings.md).
 | records/model_ramp.md | `make model-records` | the same model on a ramp from 1.8 V peak down to 0.7 V peak and back, 200 us each way: where the flag changes, and a trace for plotting in model_ramp.csv |
 
 Each record names its run, commit and verdict in its first lines, and is kept when it fails.
-CROSSINGS_TEXT
+The crossings pass every row, on the schematics, at the corners of the specification's ranges,
+at sf and fs at 0 and 85 C, and at sf and fs with the resistor extremes that move the transition
+toward an edge (records/crossings.md, commit 603a89e). Two of those extremes come close or miss
+what the rows ask elsewhere. At fs, 85 C with low resistors automatic mode stays cross-coupled at
+0.9 V peak, 4.5 points below forced boot. At sf, 85 C with high resistors the modes cycle at 0.9 V
+peak every 10 us, because the bootstrapped vout sinks to about 0.51 V,
+where the mode returns to cross, which costs 3.9 points and stands in signoff/pending. The start-up
+at sf and 0 C takes 11.3 us at 0.7 V peak against the 20 us limit.
 
 ## Getting started
 
 Two commands set up and check a fresh clone. The first draws and extracts the core, then runs
 the main job, the rectify and modes testbenches at the typical corner, and prints their
 figures. The second installs what the tests need (pytest and numpy, from PyPI, in a venv under
-build/), then runs the test command `make test`: the layout and its extraction, the tests of the
-measurement package, the model's fit and records and the finger merge with pytest, and the
-whole sign-off, `signoff run signoff/rectifier.toml` and `signoff run signoff/core.toml`.
+build/), then runs the test command `make test`: the layout with its tap check and its extraction,
+the tests of the measurement package, the model's fit and records, the finger merge and the tap
+script with pytest, and the whole sign-off, `signoff run` of signoff/rectifier.toml,
+signoff/skews.toml and signoff/core.toml.
 
 ```
 make
@@ -254,21 +274,31 @@ one core each, eight runs at once).
 
 | Testbench | Simulated | Runs in CI | Wall time of one run |
 |---|---|---|---|
-| rectify | 30 us | 9 | 106 s |
-| modes | 52 us | 18 | 159 s |
-| sweep | 105 us | 3 | 313 s |
-| fall | 12 us | 3 | 54 s |
+| rectify | 25 us | 10 | 85 s |
+| modes | 48 us | 18 | 160 s |
+| sweep | 70 us | 3 | 258 s |
+| auto | 26 us | 8 | 96 s |
+| fall | 12 us | 8 | 46 s |
+| levels | 7.2 us, mode control alone | 16 | 2 s |
 | detector | 82 us, detector and mode control | 30 | 5 s |
-| idle | 5 us | 1 | 3 s |
+| idle | 5 us | 1 | 2 s |
 | core | 4 us, core alone | 3 | 27 s |
 | model | the block testbenches (DC, AC and 10 us transients), nine 10 us runs of the model and 10 us of the extracted rectifier | 6 | 150 s |
 
-The times are of one `signoff sim` of each testbench at tt, all seven at once on eight cores
-(extracted core, or schematic for idle and detector), except the model's, which is from
-`signoff sim` of the model testbench alone at each corner, three at once.
-The run above took 22.8 minutes of wall time on eight cores: the layout and extraction under a
-minute, the rectifier's rows 887 s, its three planted faults 359 s, and the core's DRC, LVS, row
-and fault about 2.5 minutes.
+The times are those of the run above, from the start of each run's deck to its last output, with
+eight runs at once on eight cores (extracted core, or schematic for levels, idle and detector);
+the model's is from an earlier `signoff sim` of the model testbench alone. The modes testbench
+spends 4 us at 1.8 V peak between its forced segments and its last automatic one (8 us before),
+the sweep ramps over 26 us each way (40 us before) and rectify runs 25 us (30 us before), to keep CI
+inside its CPU budget. Against the longer testbenches, modes at 0.7 V peak (tt, ss_cold) gave the
+same figures, and rectify at ss_cold and 0.7 V peak moved VCE by 0.2 points and the start-up by
+0.2 us.
+
+`.ci/run` on a fresh clone of commit 1c860c2 with an empty HOME took 23.6 minutes of wall time on
+eight cores and 134 minutes of CPU time (132.6 minutes user, 1.3 system): the layout, tap check and
+extraction under a minute, pytest 51 s (327 tests), the rectifier's rows 789 s and its four planted
+faults 338 s, the skews 116 s, and the core's DRC, LVS, rows and two faults 1.5 minutes. On a
+2-core machine that CPU time would take a little over an hour, inside CI's 120 minutes.
 
 ## Pins
 
@@ -351,7 +381,7 @@ and cross falls about 30 to 42 ns later, so C1 is charged to vout before the gat
 Going back, cross rises first and boot falls 44 to 53 ns later. A PMOS switch in series with M6 is off while cross is high, so
 M6 can't short vout to ground through the pull-down during that overlap. A 30 pF capacitor from
 boot to ground holds boot, and through C1 the gate, at an AC ground when vout is too low for the
-logic. After a fall from 1.8 to 0.7 V peak cross is back within CROSS_RETURN at ss_cold, and boot is
+logic. After a fall from 1.8 to 0.7 V peak cross is back within 4.0 us at ss_cold, and boot is
 driven low some 5 us later.
 
 ## Production test
@@ -395,10 +425,12 @@ The mode control is transistor-level logic, so the swapped test pins are the log
 Every locked row is met at tt, ss_cold and ff_hot: the rows of the rectifier on the extracted
 core, the idle and mismatch rows on the schematics, and model_pce with the Verilog-A model
 against the extracted core. The rows of the project's own are met there and at the skews of
-signoff/skews.toml, and the six planted faults are caught. The one open item in signoff/pending is
-the resistance estimate of the vx paths (0.874 ohm at the high-resistance corner against the
-0.5 ohm budget), which is a budget of the project and no row, so every configuration ends in
-SIGNOFF PASS. The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model
+signoff/skews.toml, and the six planted faults are caught. signoff/pending holds three open items, none of them a row, so
+every configuration ends in SIGNOFF PASS: the resistance estimate of the vx paths (0.874 ohm at the
+high-resistance corner against the 0.5 ohm budget), the mode cycling found by the crossings at sf,
+85 C with high resistors, and force_boot, which no longer takes effect at 0.7 V peak at ss_cold
+with the present mode control (doc/failures.rst), so the production test's forced-boot step at
+0.7 V peak would fail there. The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model
 and the production test.
 
 Not verified: the metal resistance (only the estimate above), the vertical PNP of each

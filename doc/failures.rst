@@ -230,8 +230,7 @@ control showed forced boot at 0.7 V peak at ss_cold with the gate of M5 at -1 mV
 gave a bootstrapped vout near 0.31 V. At tt the gate reached only 0.19 V. The levels testbench
 sets each state at 1.2 V of vout and only then lowers it, so it shows that a level holds, not that
 the logic can switch at 0.47 V of vout. The nodes of the mode control were not probed in that
-run, and the pfet_01v8 pull-ups chosen for the leak at fs and 85 C are the suspect. No row covers a forced mode at 0.7 V peak. Not mended,
-and listed in signoff/pending.
+run, X
 
 Model
 -----

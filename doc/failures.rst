@@ -230,7 +230,11 @@ control showed forced boot at 0.7 V peak at ss_cold with the gate of M5 at -1 mV
 gave a bootstrapped vout near 0.31 V. At tt the gate reached only 0.19 V. The levels testbench
 sets each state at 1.2 V of vout and only then lowers it, so it shows that a level holds, not that
 the logic can switch at 0.47 V of vout. The nodes of the mode control were not probed in that
-run, X
+run, and the pfet_01v8 pull-ups chosen for the leak at fs and 85 C are the suspect. No row covers
+a forced mode at 0.7 V peak. One attempt, the three pull-ups that force_boot drives (in the boot
+gate and the cross gate) made lvt at 2/0.35 um, broke the levels testbench at fs and 85 C (worst
+level 0.95 of vout at 0.40 V) and at ff_hot (0.109), so it was dropped. Not mended, and listed in
+signoff/pending.
 
 Model
 -----

@@ -364,10 +364,9 @@ def sweep(directory, periods=20):
         amplitude = wave["amplitude"]
 
         # hysteresis digitiser
-        running = vout >= LOGIC_MINIMUM
         high = flag > 0.6 * vout
         low = flag < 0.4 * vout
-        found = changes(running & high, running & low)
+        found = changes(*decided_flag(vout, flag))
         figures = {"toggles": len(found)}
 
         # transition voltages
@@ -551,6 +550,13 @@ def flag_state(time, vout, flag, start, stop, what="window"):
     return int(bool(above[0]))
 
 
+def decided_flag(vout, flag):
+    """Where the flag reads high (above 0.6 of vout) and low (below 0.4), with the logic running."""
+    low, high = FLAG_UNDECIDED
+    running = vout >= LOGIC_MINIMUM
+    return running & (flag > high * vout), running & (flag < low * vout)
+
+
 def flag_edges(time, vout, flag, windows):
     """Edges of the flag in each (start, stop, what) window, summed, by the digitiser of the sweep.
 
@@ -563,9 +569,7 @@ def flag_edges(time, vout, flag, windows):
     for start, stop, what in windows:
         _, supply = restrict(time, vout, start, stop, what)
         _, level = restrict(time, flag, start, stop, what)
-        running = supply >= LOGIC_MINIMUM
-        above = running & (level > high * supply)
-        below = running & (level < low * supply)
+        above, below = decided_flag(supply, level)
         decided = np.flatnonzero(above | below)
         if not len(decided):
             raise MeasureError(

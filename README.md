@@ -297,8 +297,11 @@ same figures, and rectify at ss_cold and 0.7 V peak moved VCE by 0.2 points and 
 `.ci/run` on a fresh clone of commit 1c860c2 with an empty HOME took 23.6 minutes of wall time on
 eight cores and 134 minutes of CPU time (132.6 minutes user, 1.3 system): the layout, tap check and
 extraction under a minute, pytest 51 s (327 tests), the rectifier's rows 789 s and its four planted
-faults 338 s, the skews 116 s, and the core's DRC, LVS, rows and two faults 1.5 minutes. On a
-2-core machine that CPU time would take a little over an hour, inside CI's 120 minutes.
+faults 338 s, the skews 116 s, and the core's DRC, LVS, rows and two faults 1.5 minutes. A second run on a
+fresh clone of commit 275cd3c, which only merges the flag digitiser of two measurements, gave the
+same figures to the last digit in 25.3 minutes of wall time and 143.5 minutes of CPU time (142.1
+user, 1.4 system), with another run sharing the machine for its first minutes. On a 2-core
+machine that CPU time would take a little over an hour, inside CI's 120 minutes.
 
 ## Pins
 

@@ -519,6 +519,158 @@ def fall(directory, periods=20):
         return figures
 
 
+# edges of the mode control
+
+LEVEL_INPUTS = ("det", "force_cross", "force_boot")
+EDGE_LIMIT = 5e-6
+LEVEL_BAND = 0.1
+
+
+def _wanted(det, force_cross, force_boot):
+    return force_boot | (det & ~force_cross)
+
+
+# Each node of the mode control and the input state that it must follow, high when true
+LEVEL_NODES = {
+    "schmitt_out": lambda det, cross, boot: ~det,
+    "flag": lambda det, cross, boot: det,
+    "force_boot_n": lambda det, cross, boot: ~boot,
+    "cross_gate_n": _wanted,
+    "cross": lambda det, cross, boot: ~_wanted(det, cross, boot),
+    "boot_stage": _wanted,
+    "boot_1": lambda det, cross, boot: ~_wanted(det, cross, boot),
+    "boot_2": _wanted,
+    "boot_stage_n": lambda det, cross, boot: ~_wanted(det, cross, boot),
+    "boot": _wanted,
+    "boot_late_n": lambda det, cross, boot: ~_wanted(det, cross, boot),
+}
+
+
+def edges(directory, periods=20):
+    """Logic levels of the mode control after each change of its inputs, at a fixed vout.
+
+    Each state of the inputs is read from EDGE_LIMIT after its edge to its end, as the share of
+    vout by which a node stands away from the rail that it should be at (0 at the rail, 1 at the
+    other). slowest_edge_us is the longest time from an edge until a node last came within
+    LEVEL_BAND of its rail. The first state, from power-up, counts for the levels but not the edges.
+    """
+    path = Path(directory) / "edges.dat"
+    wave = read_waveform(path, ("vout",) + LEVEL_INPUTS + tuple(LEVEL_NODES))
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        if (vout <= 0).all():
+            raise MeasureError("vout is never positive")
+        rail = np.maximum(vout, 1e-3)
+        state = np.stack([wave[name] > 0.5 for name in LEVEL_INPUTS])
+        code = state[0] * 4 + state[1] * 2 + state[2]
+        starts = np.concatenate(([0], np.flatnonzero(np.diff(code)) + 1))
+        stops = np.concatenate((starts[1:], [len(time)]))
+
+        worst = 0.0
+        slowest = 0.0
+        count = 0
+        for number, (first, after) in enumerate(zip(starts, stops)):
+            begin, end = float(time[first]), float(time[after - 1])
+            if end - begin <= EDGE_LIMIT:
+                # a state too short to read, such as the instant of an input edge
+                continue
+            count += 1
+            window = (time >= begin + EDGE_LIMIT) & (time <= end)
+            inputs = [bool(row[first]) for row in state]
+            for name, wanted in LEVEL_NODES.items():
+                high = bool(wanted(*(np.bool_(value) for value in inputs)))
+                share = wave[name] / rail
+                away = (1 - share) if high else share
+                away = np.maximum(away, 0.0)
+                worst = max(worst, float(away[window].max()))
+                if number == 0:
+                    continue
+                late = np.flatnonzero(away[first:after] > LEVEL_BAND)
+                if len(late):
+                    settle = float(time[first + late[-1]]) - begin
+                    slowest = max(slowest, settle)
+        if count < 2:
+            raise MeasureError(f"the record holds {count} readable state{'s' if count != 1 else ''}, "
+                               "so no edge was made")
+        return {"worst_level": worst, "slowest_edge_us": 1e6 * slowest}
+
+
+# forced edges at a low amplitude
+
+PINS_COLUMNS = ("vout", "gate", "flag", "force_cross", "force_boot", "boot", "cross")
+
+
+def _pin_edges(time, level, what):
+    high = level > PIN_THRESHOLD
+    found = changes(high, ~high, initial=bool(high[0]))
+    return [(crossing_time(time, level - PIN_THRESHOLD, index), rising) for index, rising in found]
+
+
+def _last_bad(time, bad, start, stop):
+    """Time from start until bad was last true before stop, or stop - start if it still is."""
+    inside = np.flatnonzero((time >= start) & (time < stop))
+    late = inside[bad[inside]]
+    if not len(late):
+        return 0.0, True
+    last = int(late[-1])
+    if last == inside[-1]:
+        return stop - start, False
+    return float(time[last + 1]) - start, True
+
+
+def pins(directory, periods=20):
+    """Mode of M5 after force_boot rises and after it falls, at an amplitude where automatic is cross.
+
+    The bootstrapped mode is reached once the one-period mean of the gate of M5 stays above
+    GATE_BOOT_ABOVE with cross below half of vout; the cross-coupled mode once that mean stays
+    below GATE_CROSS_BELOW with cross above half of vout. An edge that never settles before the
+    next pin edge (or the end) reads as the whole segment, and says so.
+    """
+    path = Path(directory) / "pins.dat"
+    wave = read_waveform(path, PINS_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+        gate = wave["gate"]
+        cross = wave["cross"]
+
+        if (wave["force_cross"] > PIN_THRESHOLD).any():
+            raise MeasureError("force_cross must stay low")
+        found = _pin_edges(time, wave["force_boot"], "force_boot")
+        if [rising for _, rising in found] != [True, False]:
+            raise MeasureError("force_boot must rise once and then fall once")
+        (rise, _), (fall, _) = found
+        end = float(time[-1])
+
+        check_span(time, rise - PERIOD, end, "record")
+        inside = time >= time[0] + PERIOD
+        mean_gate = np.full(len(time), np.nan)
+        mean_gate[inside] = MovingMean(time, gate)(time[inside])
+
+        booted = (mean_gate > GATE_BOOT_ABOVE) & (cross < vout / 2)
+        crossed = (mean_gate < GATE_CROSS_BELOW) & (cross > vout / 2)
+        figures = {}
+        for name, bad, start, stop in (("boot_edge_us", ~booted, rise, fall), ("cross_edge_us", ~crossed, fall, end)):
+            span, settled = _last_bad(time, bad, start, stop)
+            if not settled:
+                print(f"measure: {path}: {name} never settles before {stop * 1e6:.4g} us, "
+                      "so the figure is the whole segment", file=sys.stderr)
+            figures[name] = 1e6 * span
+
+        window = FLAG_SPAN
+        figures["gate_boot_v"] = mean(time, gate, fall - window, fall, "span before force_boot falls")
+        figures["gate_cross_v"] = mean(time, gate, end - window, end, "last span")
+        try:
+            states = [flag_state(time, vout, wave["flag"], stop - window, stop, what)
+                      for stop, what in ((fall, "span before force_boot falls"), (end, "last span"))]
+            figures["flag_low"] = int(not any(states))
+        except MeasureError as error:
+            print(f"measure: {path}: flag_low is 0: {error}", file=sys.stderr)
+            figures["flag_low"] = 0
+        return figures
+
+
 # production
 
 PRODUCTION_COLUMNS = ("amplitude", "vout", "flag", "force_cross", "force_boot")
@@ -612,4 +764,6 @@ BENCHES = {
     "production": production,
     "auto": auto,
     "forced": forced,
+    "edges": edges,
+    "pins": pins,
 }

@@ -233,8 +233,51 @@ the logic can switch at 0.47 V of vout. The nodes of the mode control were not p
 run, and the pfet_01v8 pull-ups chosen for the leak at fs and 85 C are the suspect. No row covers
 a forced mode at 0.7 V peak. One attempt, the three pull-ups that force_boot drives (in the boot
 gate and the cross gate) made lvt at 2/0.35 um, broke the levels testbench at fs and 85 C (worst
-level 0.95 of vout at 0.40 V) and at ff_hot (0.109), so it was dropped. Not mended, and listed in
-signoff/pending.
+level 0.95 of vout at 0.40 V) and at ff_hot (0.109), so it was dropped.
+
+A probe at ss_cold then saved the mode control's nodes in the pins testbench (force_boot high from
+6 to 16 us at 0.7 V peak, extracted core). The logic chain was not the whole story. Once boot
+starts to rise, C1 carries its charging current into the gate of M5, and xmpull, an
+nfet_01v8_lvt at 0.45 V of gate drive and 0 C, lets the gate rise to 0.1 V. M5 loses most of its
+drive at that point, so vout falls from 0.45 V to 0.31 V, the bootstrapped level of this corner,
+within about 0.5 us. Everything that must follow (boot reaching the break trip, boot_late_n
+falling, cross_gate_n rising and cross falling) then runs at 0.31 V, where an nfet_01v8_lvt at
+0.2 V of gate drive gives well under a nanoamp and the pfet_01v8_lvt drivers give a few hundred
+nanoamps into the 60 pF on boot. The edge was left half made, with the gate at 0.12 V and cross
+still high. A fourfold xmpull (160 um, added in the probe) held the gate no lower than 0.1 V.
+
+The second attempt made every pull-up on the forced path lvt at L = 0.5 um (force_boot_n,
+the boot gate, boot_2 and the cross gate), with the NMOS that hold against their leak at fs and
+85 C widened. The logic then reached boot's driver within 2 us at ss_cold, but the edge stayed
+half made as above. The third attempt added a timed break beside the level break, so that
+boot_late_n could fall 0.9 us after boot_2 without waiting for boot, and widened the stacks of
+both edges. The timer could not run either, because vout had already fallen before it was
+charged, so it was dropped. The wider stacks were kept (xqp1 and xqp2 at 4/0.5 um, xc2n at 64
+um, xqn2 at 64 um, xqn4 at 96 um, xon1 at 64 um, xon2 at 32 um, xon4 at 128 um, xtbp at 4/0.15
+um). They brought the boot edge at fs_cold from 6.0 to 3.1 us. At sf_cold a probe showed a
+different limit. The pfet_01v8_lvt pull-ups are so slow there that vout is still rising 10 us
+after start, boot_stage needs 5 us and boot_2 another 3 us, and xb4p lifts boot at 0.03 V per
+microsecond, so boot never reaches the break trip within the 10 us that force_boot is high.
+Widening xop2 to 4/0.5 um and xb2p to 8/0.5 um did not change that.
+
+The best figures, from the pins testbench at 0.7 V peak on this design, are listed below. Within
+vout the edges at ss_cold and sf_cold need either a boot driver several times wider, whose leak
+at fs and 85 C no NMOS within the area budget holds, or logic that keeps its drive while vout
+sits at 0.31 V. The way that is left is the auxiliary rail of the LDO (aux_supply), with the
+deciding logic on it and boot and cross kept on vout. These corners stay in signoff/pending.
+
+============ ============== ===============
+Corner       Boot edge (us) Cross edge (us)
+============ ============== ===============
+tt           2.24           3.63
+ss_cold      never, 10      never, 10
+ff_hot       0.20           0.40
+sf_cold      never, 10      0 (never left)
+sf_hot       1.15           1.14
+fs_cold      3.09           5.38
+fs_room      0.51           2.32
+fs_hot       0.23           0.63
+============ ============== ===============
 
 Model
 -----

@@ -436,3 +436,77 @@ supply, a start-up and a fall from an ideal source.
      - The comments of cells/detector.spice give the model's values, and the README gives the
        idle current of the sign-off run.
      - row idle_current (idle testbench)
+
+Review of the placed transitions
+--------------------------------
+
+The release with the transitions placed at every corner and skew was run again from a fresh
+clone, then case by case on the extracted core, with the mode control's nodes saved in probe runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - Forced boot never completed at 0.7 V peak at ss_cold. boot_stage took 17 us to climb
+       through a pfet_01v8 pull-up at 0.47 V of source-gate voltage, boot reached 0.18 V at
+       40 us with cross still high, and vout sagged to 0.31 V. The levels testbench set each
+       state at 1.2 V of vout, so no row made an edge at a low vout.
+     - serious
+     - The pull-ups of the forced path are lvt at L = 0.5 um and the stacks of both edges are
+       wider (doc/failures.rst). The edges now complete within 5 us at tt, ff_hot, sf_hot,
+       fs_room and fs_hot, and the boot edge at fs_cold. At ss_cold and sf_cold, and for the
+       return at fs_cold (5.38 us), three attempts within vout failed, and the rows stand in
+       signoff/pending with their best figures. The auxiliary rail is the way left.
+     - rows forced_boot_edge, forced_cross_edge and forced_flag_low (pins testbench, 0.7 V peak)
+       and edge_time and edge_levels (edges testbench, each edge made at 0.40 and 0.48 V of
+       vout), at the three corners and every skew; the planted fault
+       force_boot_inverter_standard_vt
+   * - 43
+     - The auto_window rows compared the automatic mode with forced-mode figures from a record
+       of an earlier circuit.
+     - serious
+     - Each auto_window row now takes the automatic figure and both forced figures from one
+       modes run at its corner and amplitude. records/forced.md is regenerated on this release
+       as the source of the windows only, and a test holds each row's amplitudes to the
+       windows of the record.
+     - rows auto_window_* (modes testbench); tests/test_windows.py
+   * - 44
+     - At sf, 85 C with high resistors and capacitors the modes cycled at 0.9 V peak on the
+       schematics, and the extracted core showed a thin margin there. No configuration ran the
+       resistor extremes.
+     - serious
+     - A corner sf_hot_high in signoff/skews.toml, with the margin of the falling transition
+       below the bootstrapped vout found in 0.05 V steps (doc/failures.rst).
+     - the rows of sf_hot_high in signoff/skews.toml
+   * - 45
+     - After an abrupt step from 1.8 to 0.95 V peak at sf and 27 C the mode changed three times
+       in 6 us before it settled. An envelope fall over 2 us gives one change.
+     - minor
+     - None. A coil's envelope can't step in a nanosecond.
+     - not covered by a row
+   * - 46
+     - The power-path resistances were printed but not simulated.
+     - moderate
+     - The resistances at the high-resistance corner are series resistors on M1 to M5 in the
+       merged netlist, so every testbench of the whole rectifier sees them. The vx paths still
+       read 0.874 ohm against the 0.5 ohm budget and stay in signoff/pending.
+     - every row on the extracted core; tests/test_fingers.py
+   * - 47
+     - CI used 149 of its 150 CPU minutes before the next blocks add rows.
+     - serious
+     - Coarser time steps where the figures were shown not to move, less waveform written,
+       and each planted fault aimed at the shortest testbench that catches it.
+     - the CPU time of `.ci/run` in the README
+   * - 48
+     - The production record and the model records predated the detector and mode control of
+       that release.
+     - moderate
+     - records/production.md is regenerated on this release. Its forced-boot step at 0.7 V peak
+       fails at ss_cold, as finding 42 predicts.
+     - records/production.md, which names its commit

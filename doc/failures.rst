@@ -254,7 +254,10 @@ boot_late_n could fall 0.9 us after boot_2 without waiting for boot, and widened
 both edges. The timer could not run either, because vout had already fallen before it was
 charged, so it was dropped. The wider stacks were kept (xqp1 and xqp2 at 4/0.5 um, xc2n at 64
 um, xqn2 at 64 um, xqn4 at 96 um, xon1 at 64 um, xon2 at 32 um, xon4 at 128 um, xtbp at 4/0.15
-um). They brought the boot edge at fs_cold from 6.0 to 3.1 us. At sf_cold a probe showed a
+um). They brought the boot edge at fs_cold from 6.0 to 3.1 us. At fs_cold xc2n trades one edge of
+force_boot against the other, through the load that it puts on cross_gate_n: at 32 um the
+edges read 6.5 and 4.7 us (boot, then the return), at 48 um 4.0 and 5.2 us, at 64 um 3.1 and
+5.4 us, and at 48/0.25 um 9.8 and 4.2 us (pins testbench), so none meets both. At sf_cold a probe showed a
 different limit. The pfet_01v8_lvt pull-ups are so slow there that vout is still rising 10 us
 after start, boot_stage needs 5 us and boot_2 another 3 us, and xb4p lifts boot at 0.03 V per
 microsecond, so boot never reaches the break trip within the 10 us that force_boot is high.

@@ -26,7 +26,8 @@ tables:
 	python3 -m measure.crossing build/signoff/rectifier
 
 # layout of the core from the kit's device generators: build/layout/core.mag, its subcells, core.gds
-# and the device groups (groups.txt); prints the resistance of each power path and fails over budget
+# the device groups (groups.txt) and the power paths at the high-resistance corner (paths.txt); prints the
+# resistance of each power path and fails over budget
 draw:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
@@ -37,11 +38,12 @@ draw:
 layout: draw
 	klayout -zz -r layout/taps.py -rd limit=15
 
-# Magic's extraction of the core, and the same netlist with its parallel fingers merged, which
-# every testbench simulates (build/extracted/core_merged.spice)
+# Magic's extraction of the core, and the same netlist with its parallel fingers merged and the
+# resistance of the power paths (build/layout/paths.txt) in series, which every testbench simulates
+# (build/extracted/core_merged.spice)
 extracted: layout
 	signoff extract signoff/core.toml core -D merged=
-	python3 layout/fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	python3 layout/fingers.py build/extracted/core.spice build/layout/paths.txt build/extracted/core_merged.spice
 
 # doc/layout.png, from that layout
 layout-plot: layout

@@ -888,11 +888,21 @@ proc run {h l {metals {m4 m5}}} {
 proc along {h xa grp {metals {m4 m5}}} {
     return [run $h [expr {max(abs($xa - [dict get $grp x0]), abs($xa - [dict get $grp x1]))}] $metals]
 }
-proc path {name parts} {
+# A path runs through nodes of its net with the parts between them: NODE PARTS NODE ... NODE. The net's
+# own node is named as the net, a device's terminal as the device, and a node that two paths name alike
+# (a header that two devices share) is one place on the wire.
+proc path {name net args} {
     global paths corner
     set total 0.0
-    foreach {what r} $parts { set total [expr {$total + $r}] }
-    dict set paths $name $corner [list $total $parts]
+    set parts {}
+    set chain [list [lindex $args 0]]
+    foreach {between node} [lrange $args 1 end] {
+        set ohm 0.0
+        foreach {what r} $between { set ohm [expr {$ohm + $r}]; lappend parts $what $r }
+        set total [expr {$total + $ohm}]
+        lappend chain $ohm $node
+    }
+    dict set paths $name $corner [list $total $parts $net $chain]
 }
 proc groupparts {grp side yh} {
     lassign [into $grp $side $yh] rs rv rbus rcol rlc
@@ -902,19 +912,22 @@ set paths {}
 foreach corner {typical high} {
     array set sheet $sheets($corner)
     array set cut $cutsat($corner)
-    path "rf_p pin to M1" [concat [list header [along $rf_header 0 $m1]] [groupparts $m1 a $rf_y1]]
-    path "rf_p pin to M3" [concat [list header [along $rf_header 0 $m3]] [groupparts $m3 a $rf_y0]]
-    path "rf_n pin to M2" [concat [list header [along $rf_header $width $m2]] [groupparts $m2 a $rf_y1]]
-    path "rf_n pin to M4" [concat [list header [along $rf_header $width $m4]] [groupparts $m4 a $rf_y0]]
-    path "vss pin to M3" [concat [list header [along $header $xc $m3]] [groupparts $m3 b $vss_y1]]
-    path "vss pin to M4" [concat [list header [along $header $xc $m4]] [groupparts $m4 b $vss_y1]]
+    # M1 above and M3 below share the rf_p header from its pin on the left edge, M2 and M4 that of rf_n on
+    # the right; the vss pin lies on the centre line, so M3 and M4 each have a half of the vss header
+    path "rf_p pin to M1" rf_p rf_p [list header [along $rf_header 0 $m1]] header [groupparts $m1 a $rf_y1] M1
+    path "rf_p pin to M3" rf_p rf_p [list header [along $rf_header 0 $m3]] header [groupparts $m3 a $rf_y0] M3
+    path "rf_n pin to M2" rf_n rf_n [list header [along $rf_header $width $m2]] header [groupparts $m2 a $rf_y1] M2
+    path "rf_n pin to M4" rf_n rf_n [list header [along $rf_header $width $m4]] header [groupparts $m4 a $rf_y0] M4
+    path "vss pin to M3" vss vss [concat [list header [along $header $xc $m3]] [groupparts $m3 b $vss_y1]] M3
+    path "vss pin to M4" vss vss [concat [list header [along $header $xc $m4]] [groupparts $m4 b $vss_y1]] M4
+    # vx has no pin, so its node is the header, and the parts on M5's side belong to both paths
     foreach {name grp} [list M1 $m1 M2 $m2] {
         set xa [expr {([dict get $grp x0] + [dict get $grp x1]) / 2}]
         set run [expr {[along $header $xa $m5 {m3 m4 m5}] + [along $header $xa $grp {m3 m4 m5}]}]
-        path "vx $name to M5" [concat [groupparts $grp b $vx_y0] [list header $run] [groupparts $m5 b $vx_y1]]
+        path "vx $name to M5" vx $name [concat [groupparts $grp b $vx_y0] [list header $run]] vx [groupparts $m5 b $vx_y1] M5
     }
     set run [expr {[run $vout_header 3.5] + [along $vout_header 3.5 $m5 {m3 m4 m5}]}]
-    path "vout M5 to pin" [concat [groupparts $m5 a $vout_y0] [list header $run]]
+    path "vout M5 to pin" vout M5 [concat [groupparts $m5 a $vout_y0] [list header $run]] vout
 }
 # Paths over the budget that wiring can't bring under it. Each vx path holds the drain contacts of M1
 # or M2 and the source contacts of M5, 0.42 ohm at the high-resistance corner on their own; only more
@@ -948,5 +961,25 @@ writeall force
 gds write core.gds
 set out [open groups.txt w]
 foreach box $groups { puts $out [format "%.3f %.3f %.3f %.3f %s" {*}$box] }
+close $out
+# power paths at the high-resistance corner, which layout/fingers.py puts in series with M1 to M5 in the
+# simulated netlist. Every corner uses them, so tt and ff_hot see more resistance than they would.
+set out [open paths.txt w]
+puts $out "# Power paths of the core in ohm at the high-resistance corner, written by layout/core.tcl"
+puts $out "# device NAME MODEL GATE NET NET: a power transistor by its gate and its two terminal nets"
+puts $out "# path NET TOTAL NODE OHM NODE ...: a path through the nodes of its net, the ohm between each two"
+foreach {name model gate a b} {
+    M1 sky130_fd_pr__pfet_01v8_lvt rf_n rf_p vx
+    M2 sky130_fd_pr__pfet_01v8_lvt rf_p rf_n vx
+    M3 sky130_fd_pr__nfet_01v8_lvt rf_n rf_p vss
+    M4 sky130_fd_pr__nfet_01v8_lvt rf_p rf_n vss
+    M5 sky130_fd_pr__pfet_01v8_lvt gate vx vout
+} { puts $out "device $name $model $gate $a $b" }
+dict for {name both} $paths {
+    lassign [dict get $both high] total parts net chain
+    set text {}
+    foreach word $chain { lappend text [expr {[string is double -strict $word] ? [format %.6f $word] : $word}] }
+    puts $out [format "path %s %.6f %s" $net $total [join $text]]
+}
 close $out
 quit -noprompt

@@ -129,6 +129,32 @@ sigma of 2.0 mV at tt (30 fixed-seed samples of the detector testbench, schemati
 1.8, 2.2 and 2.1 mV at ss_cold, ff_hot and fs at 27 C (records/mismatch.md). The transitions
 at the skews and their windows are in the README.
 
+The metal of the power paths is not extracted. The resistance that ``make layout`` estimates for
+each path at the kit's high-resistance corner (0.39 to 0.47 ohm, and 0.874 ohm from M1 or M2 to
+M5) is simulated as series resistors on M1 to M5 in every testbench of the whole rectifier, at
+every corner. The table above comes from the run of commit 1c860c2, before those resistors. The
+table below gives the rectify testbench at each corner before (commit 615e665) and after (commit
+e13d21a) they were added, from ``signoff sim signoff/rectifier.toml rectify --corner
+tt,ss_cold,ff_hot`` on the extracted core. In the modes testbench at tt the automatic-mode PCE
+falls by 0.28 to 0.46 points and forced cross-coupled PCE by up to 2.7 points (1.8 V peak). Every
+row of the rectify testbench at the three corners and of the modes testbench at tt is still met,
+and records/paths.md has every figure.
+
+==================================  =======================  =======================  =======================
+Characteristic (rectify testbench)  tt                       ss_cold                  ff_hot
+==================================  =======================  =======================  =======================
+PCE at 0.7 V peak (%)               81.12 to 80.82 (-0.30)   78.59 to 78.06 (-0.52)   65.54 to 65.43 (-0.11)
+PCE at 0.85 V peak (%)              74.85 to 74.60 (-0.26)   82.77 to 82.47 (-0.30)   60.85 to 60.58 (-0.27)
+PCE at 1.8 V peak (%)               77.32 to 76.85 (-0.46)   78.95 to 78.52 (-0.43)   74.48 to 74.11 (-0.38)
+VCE at 0.7 V peak (%)               72.46 to 72.17 (-0.29)   67.99 to 67.56 (-0.43)   69.45 to 69.24 (-0.21)
+vout at 0.7 V peak (mV)             507.2 to 505.2 (-2.0)    476.0 to 472.9 (-3.0)    486.2 to 484.7 (-1.5)
+vout at 1.8 V peak (mV)             1211.1 to 1205.3 (-5.8)  1232.7 to 1227.5 (-5.1)  1201.8 to 1196.3 (-5.5)
+ripple at 1.8 V peak (mV)           66.4 to 65.8 (-0.6)      68.1 to 67.6 (-0.6)      66.0 to 65.4 (-0.6)
+reverse charge at 1.8 V peak (%)    2.05 to 2.05 (0.00)      2.03 to 2.04 (0.00)      2.94 to 2.95 (+0.01)
+start-up at 0.7 V peak (us)         0.422 to 0.455 (+0.033)  4.806 to 4.954 (+0.148)  0.200 to 0.200 (0.000)
+start-up at 1.8 V peak (us)         0.678 to 0.678 (0.000)   0.862 to 0.862 (0.000)   0.529 to 0.529 (0.000)
+==================================  =======================  =======================  =======================
+
 .. figure:: pce_amplitude.png
 
    PCE against coil amplitude in automatic mode and in both forced modes. The lines are the
@@ -350,6 +376,8 @@ What was not verified
   power path with the diffusion contacts counted, 0.39 to 0.47 ohm at the kit's high-resistance
   corner against a budget of 0.5 ohm, except the vx paths from M1 or M2 to M5, which read
   0.874 ohm there (0.653 ohm typical) because the contacts of those devices alone take 0.42 ohm.
+  These estimates are simulated as series resistors, at every corner (see Electrical
+  characteristics).
 - The transitions were placed against forced-mode curves at the process corners and skews with
   typical resistors at the skews. With low resistors at sf and 0 C the rising transition comes
   within 3 mV of its window's upper edge.

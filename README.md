@@ -176,6 +176,7 @@ resistors the modes cycle at 0.9 V peak (records/crossings.md, doc/design_review
 | records/model_sweep.md | `make model-records` | the Verilog-A model with the parameters fitted at tt, ss_cold and ff_hot: PCE and VCE from 0.7 to 1.8 V peak in 0.05 V steps, in automatic mode and in each forced mode (also in model_sweep.csv) |
 | records/production.md | `make production` | the production testbench on the extracted core at 0.7 and 1.8 V peak, nominal and 10 fixed-seed mismatch samples at each corner, with the pass limit of each step (40 minutes on four cores) |
 | records/model_ramp.md | `make model-records` | the same model on a ramp from 1.8 V peak down to 0.7 V peak and back, 200 us each way: where the flag changes, and a trace for plotting in model_ramp.csv |
+| records/paths.md | `signoff sim` of rectify (tt, ss_cold, ff_hot) and modes (tt), with and without the power-path resistors | every figure of both runs, and the worst of each row |
 
 Each record names its run, commit and verdict in its first lines, and is kept when it fails.
 The crossings pass every row, on the schematics, at the corners of the specification's ranges,
@@ -252,6 +253,51 @@ budget, and layout/core.tcl lists them as such. The drain contacts of M1 or M2 a
 contacts of M5 come to 0.42 ohm on their own at the high-resistance corner (0.29 ohm typical), so
 no wiring can bring those paths under 0.5 ohm, only more contact area in the devices. `make layout`
 fails when any other path is over the budget, or when a listed one is not.
+
+These path resistances at the high-resistance corner are simulated as series resistors in every
+testbench of the whole rectifier, at every corner, which is pessimistic at tt and ff_hot.
+layout/core.tcl writes the paths to build/layout/paths.txt, and layout/fingers.py moves the
+terminals of M1 to M5 in the merged netlist onto nodes of their own and joins them to their nets
+with resistors (Rpath0 to Rpath11) that add up to each path's figure. A header that two paths share
+is one node, so M1 and M3 share the 0.160 ohm of the rf_p header, and the 0.372 ohm from the vx
+header to M5 carries the current of both M1 and M2. The cells.spice of the rectify, modes, sweep,
+auto, fall and model testbenches, of the skews, of the core's row and of the production and
+forced-mode records all hold these resistors.
+
+The Results and forced-mode tables above come from the run of commit 1c860c2, before the resistors.
+The tables below compare `signoff sim signoff/rectifier.toml rectify --corner tt,ss_cold,ff_hot`
+and `signoff sim signoff/rectifier.toml modes --corner tt` on commit 615e665 (before, which gives
+the figures of the Results table again) and on commit e13d21a (after), each tree built with `make
+extracted`. In automatic mode the resistors cost 0.1 to 0.5 points of PCE and 1.5 to 5.8 mV of
+vout. Forced cross-coupled PCE at tt loses up to 2.7 points, at 1.8 V peak. Every row of the
+rectify testbench at the three corners and of the modes testbench at tt is still met. With the
+resistors, the modes testbench was run at tt only, and the sweep, auto, fall and model testbenches
+and the skews were not run. records/paths.md has every figure of both runs.
+
+| Figure (rectify) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| PCE at 0.7 V peak (%) | no row | 81.12 to 80.82 (-0.30) | 78.59 to 78.06 (-0.52) | 65.54 to 65.43 (-0.11) |
+| PCE at 0.85 V peak (%) | at least 55 | 74.85 to 74.60 (-0.26) | 82.77 to 82.47 (-0.30) | 60.85 to 60.58 (-0.27) |
+| PCE at 1.8 V peak (%) | at least 60 | 77.32 to 76.85 (-0.46) | 78.95 to 78.52 (-0.43) | 74.48 to 74.11 (-0.38) |
+| VCE at 0.7 V peak (%) | at least 35 | 72.46 to 72.17 (-0.29) | 67.99 to 67.56 (-0.43) | 69.45 to 69.24 (-0.21) |
+| vout at 0.7 V peak (mV) | no row | 507.2 to 505.2 (-2.0) | 476.0 to 472.9 (-3.0) | 486.2 to 484.7 (-1.5) |
+| vout at 1.8 V peak (mV) | no row | 1211.1 to 1205.3 (-5.8) | 1232.7 to 1227.5 (-5.1) | 1201.8 to 1196.3 (-5.5) |
+| ripple at 1.8 V peak (mV) | no row | 66.4 to 65.8 (-0.6) | 68.1 to 67.6 (-0.6) | 66.0 to 65.4 (-0.6) |
+| reverse charge at 1.8 V peak (%) | at most 5 | 2.05 to 2.05 (0.00) | 2.03 to 2.04 (0.00) | 2.94 to 2.95 (+0.01) |
+| start-up at 0.7 V peak (us) | at most 20 | 0.422 to 0.455 (+0.033) | 4.806 to 4.954 (+0.148) | 0.200 to 0.200 (0.000) |
+| start-up at 1.8 V peak (us) | at most 20 | 0.678 to 0.678 (0.000) | 0.862 to 0.862 (0.000) | 0.529 to 0.529 (0.000) |
+
+| Figure (modes, tt) | Limit | Before | After | Change |
+|---|---|---|---|---|
+| automatic-mode PCE, worst (%) | at least 55 | 70.93 (1.1 V) | 70.53 (1.1 V) | -0.40 |
+| automatic less the better forced mode, worst (points) | at least -5 | -1.26 (1.1 V) | -1.29 (1.1 V) | -0.03 |
+| dip of vout at a mode change, worst (mV) | at most 40 | 38.9 (0.7 V) | 36.0 (1.8 V) | -3.0 |
+| automatic-mode PCE at 1.3 V peak (%) | at least 70 (stretch) | 73.07 | 72.68 | -0.39 |
+| forced cross PCE at 1.8 V peak (%) | no row | 52.35 | 49.68 | -2.67 |
+| forced boot PCE at 0.7 V peak (%) | no row | 60.82 | 59.28 | -1.54 |
+| gate of M5 in forced cross, 1.8 V peak (mV) | within 100 of ground | 0.24 | 0.26 | +0.03 |
+| vout less gate of M5 in forced boot, 1.8 V peak (mV) | 0 to 700 | 223.7 | 223.1 | -0.6 |
+| gate of M5 in forced boot, 0.9 V peak (mV) | at least 100 | 364.0 | 361.6 | -2.4 |
 
 The kit's tap rule counts any substrate tap contacted to li, and the extraction joins every tap to
 the substrate node, so neither DRC nor LVS notices a tap ring that reaches vss only through the
@@ -436,9 +482,9 @@ with the present mode control (doc/failures.rst), so the production test's force
 0.7 V peak would fail there. The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model
 and the production test.
 
-Not verified: the metal resistance (only the estimate above), the vertical PNP of each
-forward-biased well, which ngspice does not model (worked by hand in doc/design_review.rst, at
-most 10 uA from vout), noise, the resistor extremes at the skews beyond records/crossings.md, the
-production test with the present detector and mode control (records/production.md is older), and
-any coil frequency or load other than those characterised. doc/datasheet.rst lists these with the
-limits of the model.
+Not verified: the metal resistance, which is not extracted (the estimate above is simulated
+instead), the vertical PNP of each forward-biased well, which ngspice does not model (worked by
+hand in doc/design_review.rst, at most 10 uA from vout), noise, the resistor extremes at the
+skews beyond records/crossings.md, the production test with the present detector and mode
+control (records/production.md is older), and any coil frequency or load other than those
+characterised. doc/datasheet.rst lists these with the limits of the model.

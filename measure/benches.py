@@ -322,6 +322,55 @@ def auto(directory, periods=20, corner=None, amplitude=None, record=RECORD):
     }
 
 
+# automatic mode after a fall, then each forced mode
+
+def expected_hold(amplitude):
+    return [("auto", SETTLE_AMPLITUDE), ("auto", amplitude), ("cross", amplitude), ("boot", amplitude)]
+
+
+def hold(directory, periods=20):
+    """Automatic mode after a fall from 1.8 V peak against both forced modes of the same run."""
+    path = Path(directory) / "hold.dat"
+    wave = read_waveform(path, MODES_COLUMNS)
+    with _blame(path):
+        time = wave.time
+        vout = wave["vout"]
+
+        # sequence, with the bench amplitude read from the segment after the fall
+        segments = split_segments(wave)
+        if len(segments) < 2:
+            raise MeasureError(
+                f"the segments are {_describe((s.mode, s.amplitude) for s in segments)}, where "
+                f"automatic at {SETTLE_AMPLITUDE:g} V, then automatic, cross and boot at one amplitude are expected"
+            )
+        level = segments[1].amplitude
+        if abs(level - SETTLE_AMPLITUDE) <= AMPLITUDE_TOLERANCE:
+            raise MeasureError(f"the bench amplitude is the settling amplitude ({SETTLE_AMPLITUDE:g} V), so there is no fall")
+        check_sequence(segments, expected_hold(level))
+        _, automatic, cross, boot = segments
+
+        power = Power(wave)
+        windows = {}
+        pce = {}
+        for name, segment in (("auto", automatic), ("cross", cross), ("boot", boot)):
+            what = f"{name} window"
+            windows[name] = last_periods(segment.start, segment.stop, periods, what)
+            pce[name] = power.pce(*windows[name], what)
+
+        boot_vout = restrict(time, vout, *windows["boot"])[1]
+        edges = flag_edges(time, vout, wave["flag"], [second_half(automatic, "second half of the automatic segment")])
+        return {
+            "pce_auto": pce["auto"],
+            "pce_cross": pce["cross"],
+            "pce_boot": pce["boot"],
+            "auto_vs_best": pce["auto"] - max(pce["cross"], pce["boot"]),
+            "flag_edges": edges,
+            "vout_cross": mean(time, vout, *windows["cross"]),
+            "vout_boot": mean(time, vout, *windows["boot"]),
+            "vout_boot_low": float(boot_vout.min()),
+        }
+
+
 # forced modes from zero
 
 def forced(directory, periods=20):
@@ -612,4 +661,5 @@ BENCHES = {
     "production": production,
     "auto": auto,
     "forced": forced,
+    "hold": hold,
 }

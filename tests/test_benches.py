@@ -11,7 +11,7 @@ import pytest
 
 from measure import MeasureError
 from measure.__main__ import main
-from measure.benches import auto, core, detector, fall, flag_edges, forced, idle, modes, rectify, sweep
+from measure.benches import auto, core, detector, fall, flag_edges, forced, hold, idle, modes, rectify, sweep
 from measure.forced import Point, write_record
 from measure.metrics import PERIOD
 
@@ -589,6 +589,99 @@ def test_auto_wrong_sequence_fails(tmp_path, segments):
 
     with pytest.raises(MeasureError, match="auto.dat: the segments are .* are expected"):
         auto(tmp_path, corner="tt", amplitude=1.3, record=forced_csv(tmp_path))
+
+
+# automatic mode after a fall, then each forced mode
+
+def hold_segments(pce=(66, 69, 65), amplitude=0.85):
+    automatic, cross, boot = pce
+    return [
+        ("auto", 1.8, 99.0, 1.20, 0.0),
+        ("auto", amplitude, automatic, 0.55, 0.2),
+        ("cross", amplitude, cross, 0.59, 0.06),
+        ("boot", amplitude, boot, 0.49, 0.09),
+    ]
+
+
+def test_hold_figures(tmp_path):
+    modes_record(tmp_path, hold_segments(), name="hold", ripples=[0.1, 0.04, 0.06, 0.03])
+
+    figures = hold(tmp_path)
+
+    assert figures["pce_auto"] == pytest.approx(66, rel=1e-6)
+    assert figures["pce_cross"] == pytest.approx(69, rel=1e-6)
+    assert figures["pce_boot"] == pytest.approx(65, rel=1e-6)
+    assert figures["auto_vs_best"] == pytest.approx(-3, abs=1e-5)
+    assert figures["flag_edges"] == 0
+    assert figures["vout_cross"] == pytest.approx(0.59, abs=1e-4)
+    assert figures["vout_boot"] == pytest.approx(0.49, abs=1e-4)
+
+    # low point of a 30 mV peak-to-peak ripple
+    assert figures["vout_boot_low"] == pytest.approx(0.49 - 0.015, abs=2e-4)
+
+
+@pytest.mark.parametrize("pce, versus", [
+    ((60, 70, 65), -10),
+    ((60, 65, 70), -10),
+    ((72, 70, 65), 2),
+    ((72, 65, 70), 2),
+])
+def test_hold_against_better_forced_mode_in_both_orders(tmp_path, pce, versus):
+    modes_record(tmp_path, hold_segments(pce), name="hold")
+
+    assert hold(tmp_path)["auto_vs_best"] == pytest.approx(versus, abs=1e-5)
+
+
+def test_hold_flag_edges_in_second_half_of_automatic_segment(tmp_path):
+    # automatic segment 4 to 8 us, so its second half is 6 to 8 us; the edge at 5 us is not counted
+    flag = [(0, 1.0), *sharp(5.0e-6, 1, 0), *sharp(6.5e-6, 0, 1), *sharp(7.2e-6, 1, 0), *sharp(9.0e-6, 0, 1)]
+    modes_record(tmp_path, hold_segments(), name="hold", flag_points=flag)
+
+    assert hold(tmp_path)["flag_edges"] == 2
+
+
+@pytest.mark.parametrize("segments", [
+    hold_segments()[1:],
+    [hold_segments()[0], hold_segments()[1], hold_segments()[3], hold_segments()[2]],
+    hold_segments()[:3],
+    hold_segments()[:1],
+    [(mode, 1.8, pce, level, dip) for mode, _, pce, level, dip in hold_segments()][:1] + hold_segments()[2:],
+], ids=["no fall", "boot before cross", "no boot", "settling alone", "no automatic segment"])
+def test_hold_wrong_sequence_fails(tmp_path, capsys, segments):
+    modes_record(tmp_path, segments, name="hold")
+
+    with pytest.raises(MeasureError, match="hold.dat: the segments are .* are expected"):
+        hold(tmp_path)
+    assert main(["hold", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_hold_at_settling_amplitude_fails(tmp_path):
+    segments = [hold_segments()[0], ("auto", 1.8, 70, 1.2, 0.0), ("cross", 1.8, 60, 1.1, 0.0),
+                ("boot", 1.8, 75, 1.2, 0.0)]
+    modes_record(tmp_path, segments, name="hold")
+
+    with pytest.raises(MeasureError, match="hold.dat: the bench amplitude is the settling amplitude"):
+        hold(tmp_path)
+
+
+def test_hold_missing_flag_column(tmp_path, capsys):
+    time = time_axis(16e-6, 2e-9)
+    columns = power_columns(time, 0.5, 0.5e-3, 0.85, 0.4e-3)
+    del columns["flag"]
+    write_dat(tmp_path / "hold.dat", time, columns | {"gate": 0.0, "force_cross": 0.0, "force_boot": 0.0})
+
+    with pytest.raises(MeasureError, match="hold.dat: missing column flag"):
+        hold(tmp_path)
+    assert main(["hold", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_hold_missing_record_fails(tmp_path, capsys):
+    assert main(["hold", "--dir", str(tmp_path)]) != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "hold.dat: file not found" in output.err
 
 
 # forced modes from zero

@@ -163,13 +163,66 @@ shrank, and the falling transition at sf and 85 C came within 2 mV of the bootst
 switching amplitude. M8b now also switches R3b, which acts on M7. The hysteresis is 93 to 145 mV on
 the detector testbench, and the least margin to a window edge 15 mV, at 3 sigma of 2 mV.
 
-**The modes cycle at sf, 85 C with high resistors and 0.9 V peak.** The crossings run (schematic)
-showed 4 flag edges in the settled automatic windows of the modes testbench there. A look at vout,
-the flag and the gate of M5 in that run showed the mode switching to bootstrapped at about 0.62 V,
-vout then sinking over some 8 us to 0.511 V (0.497 V at the ripple's low point), and the mode
-returning to cross there, every 10 us. What sets that slow sinking was not probed. The detector testbench reads the
-falling transition at that corner at 0.492 V, so in the rectifier it lies higher than the
-testbench shows. Not mended, and listed in signoff/pending.
+**The modes cycle at sf, 85 C with high resistors.** The crossings run (schematic) showed 4 flag
+edges in the settled automatic windows of the modes testbench at 0.9 V peak (automatic mode 3.9
+points below forced cross). On the extracted core the modes testbench cycles at 0.85 V peak (2 flag
+edges, 1.1 points below forced cross), the lowest amplitude at which the automatic mode takes the
+bootstrapped mode, and so the one where the bootstrapped vout lies closest to the falling transition.
+The margin below is the low point of the bootstrapped vout (last 20 periods of the forced-boot
+segment) less the falling transition of the detector testbench at that corner, 0.492 V.
+
+========================= ======= ======= ======= ======= =======
+Amplitude (V peak)        0.80    0.85    0.90    0.95    1.00
+========================= ======= ======= ======= ======= =======
+Bootstrapped low (V)      0.443   0.479   0.515   0.552   0.590
+Margin (mV)               -48.6   -12.8   +23.3   +60.3   +98.0
+========================= ======= ======= ======= ======= =======
+
+We probed vout, the flag, the gate of M5, boot, det, the Schmitt output and the tap, gate and drive
+of the detector in those runs, and the well of M5 in forced-boot and automatic runs of 70 to 80 us.
+They show three effects that the detector testbench does not have:
+
+- vout keeps sinking for about 30 us after the change to the bootstrapped mode. The well of M5
+  climbs from 0.31 to 0.18 V below vout as its body-bias cell charges it, which takes forward body
+  bias from M5, and the gate of M5 rises by 27 mV over the same time while M6 refreshes C1 in weak
+  inversion. At 0.85 V peak the 10 us segment ends at 0.493 V (0.479 V at the ripple's low point),
+  and vout settles at 0.479 V (0.467 V).
+- The Schmitt input takes microseconds to switch at 0.5 V of vout when det sits just past its
+  threshold, so on its 22.5 mV/us ramp the detector testbench reads the falling transition low. In
+  the rectifier the flag fell with vout nearly still at 0.503 V (mean), 11 mV above the testbench.
+- drive lags vout through R4, so the coil ripple reaches the gate-source voltage of M7 (37 mV peak
+  to peak in cross at 0.85 V peak) and swings det by 116 mV. The rising transition is then reached
+  at a cross-coupled vout of 0.592 V, where the testbench reads 0.612 V.
+
+Three changes of the detector were tried, each on the schematic and, where it got that far, on
+the extracted core:
+
+1. R3b of 270 kohm (240 um). The falling transition read 0.478 V at this corner and 0.590 V at
+   ss_cold, 1 mV above its window. The modes testbench showed no flag edge in its settled windows
+   (extracted core at 0.85 and 0.9 V peak, schematic at 0.9 V peak; margin +0.6 mV at 0.85 V peak),
+   but the flag fell 9.4 us into the forced-boot segment at 0.85 V peak, and the settled
+   bootstrapped vout lies 11.5 mV below the transition.
+2. Cd of 0.5 pF from drive to vout, so that drive follows the ripple (schematic only). The
+   transitions of the testbench moved by 0.3 to 5 mV through its ramp, and the modes testbench at
+   0.9 V peak still cycled on the schematic (2 flag edges).
+3. Cd of 0.24 pF with R3b of 225 kohm (200 um). The falling transition read 0.482 V at this corner
+   and 0.592 V at ss_cold, 3 mV inside its window and so under three sigma of mismatch (7.5 mV). On
+   the extracted core the rising transition was no longer reached at 0.85 V peak, and the modes
+   testbench showed no flag edge at 0.85 and 0.9 V peak there nor at 0.9 V peak on the schematic.
+   Automatic runs of 70 us still cycled every 15.5 us at 0.875 V peak (extracted) and every 14.5 us
+   at 0.9 V peak (schematic), because the flag fell at 0.504 V of a settled vout that the testbench
+   reads at 0.482 V.
+
+The best figure is that of the first attempt, +0.6 mV against the 10 us segment and -11.5 mV against
+the settled vout. A larger step of the falling transition takes the one at ss_cold out of its
+window, and the cycle comes mostly from the slow settling of the bootstrapped mode and the slow
+Schmitt input, which a size in the detector barely reaches, so the detector was left as it was. A
+faster settling of the well of M5 after the mode change, or a Schmitt input that switches within the
+filter's time at 0.5 V, are the next candidates. The hold testbench at 0.85 V peak (rows
+auto_hold_sf_hot_high and flag_edges_hold of signoff/skews.toml) reads 1 flag edge and 0.7 points
+below forced cross, and the flag-edge row stands in signoff/pending. The figures come from signoff
+sim of the modes, detector and hold testbenches and of probe decks at this corner
+(signoff/skews.toml, extracted core and schematic, commit 615e665 and the three changes above).
 
 Mode control
 ------------

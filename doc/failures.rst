@@ -195,7 +195,7 @@ They show three effects that the detector testbench does not have:
   at a cross-coupled vout of 0.592 V, where the testbench reads 0.612 V.
 
 Three changes of the detector were tried, each on the schematic and, where it got that far, on
-the extracted core:
+the extracted core (records/attempts/sf_hot_high_*.md):
 
 1. R3b of 270 kohm (240 um). The falling transition read 0.478 V at this corner and 0.590 V at
    ss_cold, 1 mV above its window. The modes testbench showed no flag edge in its settled windows

@@ -95,11 +95,16 @@ but at the two amplitudes that bound each corner's window in the forced-mode cur
 auto_window_*, auto testbench, below). The thinnest margins of the transitions are in the
 detector's table below.
 
-`signoff run signoff/skews.toml` runs the process skews sf and fs at 0 and 85 C and fs at 27 C on
-the extracted core, with the short testbenches of what failed there before: the automatic mode at
-the bounds of the window at fs and 27 C, flag edges after a start-up at 0.85 V peak there, the
-flag against the mode after a fall, and the logic levels at 0.40 and 0.48 V of vout. It passes
-at every skew (figures in the run of `.ci/run` below).
+`signoff run signoff/skews.toml` runs the process skews sf and fs at 0 and 85 C and fs at 27 C, and
+sf at 85 C with high resistors and capacitors (sf_hot_high), on the extracted core, with the short
+testbenches of what failed there before: the automatic mode at the bounds of the window at fs and
+27 C, flag edges after a start-up at 0.85 V peak there, the flag against the mode after a fall, the
+logic levels at 0.40 and 0.48 V of vout, and at sf_hot_high the hold testbench, which runs the
+automatic mode for 11 us after a fall from 1.8 to 0.85 V peak and then each forced mode. Every row
+passes but flag_edges_hold, which reads 1 flag edge at sf_hot_high because the modes cycle there
+(doc/failures.rst), so the run ends in SIGNOFF OPEN (`signoff run signoff/skews.toml` on commit
+0845600, 10.2 minutes of CPU: automatic mode 0.66 points below forced cross in the hold
+testbench, worst logic level 0.030 of vout, the flag agreeing with the mode at every skew).
 The automatic mode at the window bounds of the other skews was run once with the same testbench
 (`signoff run signoff/skews.toml` on commit 07156c4, when those rows were still in it): the worst
 reads -0.30 points at sf and 0 C (0.85 V peak), -1.47 at sf and 85 C (1.0 V), -0.40 at fs and 0 C
@@ -162,9 +167,14 @@ The detector under mismatch moves the rising transition by one sigma of 2.0 mV a
 transition_mismatch) and of 1.8, 2.2 and 2.1 mV at ss_cold, ff_hot and fs_room, and the falling one
 by 1.6 to 2.5 mV (records/mismatch.md), so three sigma fits each window. The thinnest is the
 falling transition at ss_cold, 11 mV above its lower edge against three sigma of 7.5 mV.
-The resistor extremes are not part of the skew corners. With low resistors at sf and 0 C the rising
-transition reads 0.764 V against the window's upper edge of 0.765 V, and at sf, 85 C with high
-resistors the modes cycle at 0.9 V peak (records/crossings.md, doc/design_review.rst, 37).
+The resistor extremes are not part of the skew corners, except sf at 85 C with high resistors and
+capacitors. With low resistors at sf and 0 C the rising transition reads 0.764 V against the
+window's upper edge of 0.765 V (records/crossings.md). At sf, 85 C with high resistors the detector
+testbench reads 0.612 and 0.492 V, yet the modes cycle at 0.85 V peak on the extracted core and at
+0.9 V peak on the schematic. The bootstrapped vout keeps sinking for some 30 us after the mode
+change, and the slow Schmitt input puts the falling transition in the rectifier about 11 mV above
+the testbench's reading, so the table's margins to the upper edge of a falling window are
+optimistic (doc/failures.rst).
 
 ### Records outside CI
 
@@ -183,8 +193,8 @@ at sf and fs at 0 and 85 C, and at sf and fs with the resistor extremes that mov
 toward an edge (records/crossings.md, commit 603a89e). Two of those extremes come close or miss
 what the rows ask elsewhere. At fs, 85 C with low resistors automatic mode stays cross-coupled at
 0.9 V peak, 4.5 points below forced boot. At sf, 85 C with high resistors the modes cycle at 0.9 V
-peak every 10 us, because the bootstrapped vout sinks to about 0.51 V,
-where the mode returns to cross, which costs 3.9 points and stands in signoff/pending. The start-up
+peak every 10 us, because the bootstrapped vout keeps sinking after the mode change below where
+the mode returns to cross, which costs 3.9 points and stands in signoff/pending. The start-up
 at sf and 0 C takes 11.3 us at 0.7 V peak against the 20 us limit.
 
 ## Getting started
@@ -278,16 +288,19 @@ one core each, eight runs at once).
 | modes | 48 us | 18 | 160 s |
 | sweep | 70 us | 3 | 258 s |
 | auto | 26 us | 8 | 96 s |
-| fall | 12 us | 8 | 46 s |
-| levels | 7.2 us, mode control alone | 16 | 2 s |
+| fall | 12 us | 9 | 46 s |
+| levels | 7.2 us, mode control alone | 18 | 2 s |
 | detector | 82 us, detector and mode control | 30 | 5 s |
+| hold | 21 us, at sf_hot_high only | 1 | 76 s |
 | idle | 5 us | 1 | 2 s |
 | core | 4 us, core alone | 3 | 27 s |
 | model | the block testbenches (DC, AC and 10 us transients), nine 10 us runs of the model and 10 us of the extracted rectifier | 6 | 150 s |
 
 The times are those of the run above, from the start of each run's deck to its last output, with
 eight runs at once on eight cores (extracted core, or schematic for levels, idle and detector);
-the model's is from an earlier `signoff sim` of the model testbench alone. The modes testbench
+the model's is from an earlier `signoff sim` of the model testbench alone, and the hold
+testbench's from a `signoff sim` of it alone, which took 99 s of CPU with signoff's own setup. The
+sf_hot_high corner also adds one fall and two levels runs to the skews. The modes testbench
 spends 4 us at 1.8 V peak between its forced segments and its last automatic one (8 us before),
 the sweep ramps over 26 us each way (40 us before) and rectify runs 25 us (30 us before), to keep CI
 inside its CPU budget. Against the longer testbenches, modes at 0.7 V peak (tt, ss_cold) gave the
@@ -428,13 +441,14 @@ The mode control is transistor-level logic, so the swapped test pins are the log
 Every locked row is met at tt, ss_cold and ff_hot: the rows of the rectifier on the extracted
 core, the idle and mismatch rows on the schematics, and model_pce with the Verilog-A model
 against the extracted core. The rows of the project's own are met there and at the skews of
-signoff/skews.toml, and the six planted faults are caught. signoff/pending holds three open items, none of them a row, so
-every configuration ends in SIGNOFF PASS: the resistance estimate of the vx paths (0.874 ohm at the
-high-resistance corner against the 0.5 ohm budget), the mode cycling found by the crossings at sf,
-85 C with high resistors, and force_boot, which no longer takes effect at 0.7 V peak at ss_cold
-with the present mode control (doc/failures.rst), so the production test's forced-boot step at
-0.7 V peak would fail there. The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model
-and the production test.
+signoff/skews.toml but one, and the six planted faults are caught. signoff/pending holds three open
+items and one row: the resistance estimate of the vx paths (0.874 ohm at the high-resistance corner
+against the 0.5 ohm budget), the mode cycling at sf, 85 C with high resistors, whose row
+flag_edges_hold fails in signoff/skews.toml, so that configuration ends in SIGNOFF OPEN, and
+force_boot, which no longer takes effect at 0.7 V peak at ss_cold with the present mode control
+(doc/failures.rst), so the production test's forced-boot step at 0.7 V peak would fail there.
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model and the
+production test.
 
 Not verified: the metal resistance (only the estimate above), the vertical PNP of each
 forward-biased well, which ngspice does not model (worked by hand in doc/design_review.rst, at

@@ -331,37 +331,37 @@ the flag as a logic level against half of vout.
 #. force_cross low and force_boot high. After 6 us or more, read vout. The difference of steps
    2 and 3 shows that both paths conduct and that each pin reaches the gate of M5.
 #. Both pins low. After 27 us or more, read vout and the flag. At 0.7 V peak in forced boot vout
-   sits near 0.3 V, where the mode control runs slowly, so the return to the cross-coupled level
-   takes up to 24 us at ss_cold.
+   sits near 0.3 V, where the mode control runs slowly.
 #. Steps 1 to 4 again with the carrier at 1.8 V peak, where forced cross is the worse path and
    the flag must be high.
 
-The limits hold at every corner for the nominal part and for 10 fixed-seed mismatch samples at
-each corner and amplitude, each widened by 20 mV and rounded outward to 10 mV. They come from
-``make production`` (records/production.md, commit 458f675, extracted core, production
-testbench ``benches/production.sp``). That record was made with the first detector and mode
-control and has not been run again with the present ones, so the limits below stand to be
-confirmed, most of all the waiting time of step 4, which depends on the mode control. With the
-present mode control, force_boot does not take effect at 0.7 V peak at ss_cold (the sign-off run
-above reads 0.478 V in forced boot against 0.475 V in forced cross), so step 3 and step 2 less
-step 3 at 0.7 V peak would fail there:
+The limits come from ``make production`` (records/production.md, commit cfe8511, extracted
+core, production testbench ``benches/production.sp``), the nominal part and 10 fixed-seed
+mismatch samples at each corner and amplitude, each spread widened by 20 mV and rounded outward
+to 10 mV. They hold at tt and ff_hot, and at ss_cold at 1.8 V peak. At ss_cold and 0.7 V peak
+step 3 reads a bootstrapped vout (0.317 V), but the mode control does not finish the edge there,
+and after force_boot falls it does not return to the cross-coupled mode within the waiting time
+of step 4 (0.323 V against the limit of 0.43 V). The record would widen the limit of step 4 to
+0.29 V to take that in, which would pass a part stuck in the bootstrapped mode, so the limit
+below is set from tt and ff_hot, and a part at ss_cold fails step 4. The README lists the rows
+that cover this (forced_boot_edge_ss_cold and forced_cross_edge_ss_cold, open):
 
 ========= ===================================== ================ ===============
 Amplitude Step                                  Reading          Limit
 ========= ===================================== ================ ===============
 0.7 V     1. automatic from zero                vout             0.42 to 0.53 V
 0.7 V     1. automatic from zero                flag             low
-0.7 V     2. force_cross high                   vout             0.44 to 0.53 V
+0.7 V     2. force_cross high                   vout             0.43 to 0.53 V
 0.7 V     3. force_boot high                    vout             0.27 to 0.39 V
 0.7 V     step 2 less step 3                    vout             0.09 to 0.23 V
-0.7 V     4. both pins low again                vout             0.45 to 0.53 V
+0.7 V     4. both pins low again                vout             0.43 to 0.53 V
 0.7 V     4. both pins low again                flag             low
-1.8 V     1. automatic from zero                vout             1.18 to 1.26 V
+1.8 V     1. automatic from zero                vout             1.17 to 1.26 V
 1.8 V     1. automatic from zero                flag             high
-1.8 V     2. force_cross high                   vout             1.01 to 1.11 V
-1.8 V     3. force_boot high                    vout             1.18 to 1.26 V
-1.8 V     step 2 less step 3                    vout             -0.19 to -0.11 V
-1.8 V     4. both pins low again                vout             1.18 to 1.26 V
+1.8 V     2. force_cross high                   vout             1.02 to 1.12 V
+1.8 V     3. force_boot high                    vout             1.17 to 1.26 V
+1.8 V     step 2 less step 3                    vout             -0.18 to -0.11 V
+1.8 V     4. both pins low again                vout             1.17 to 1.26 V
 1.8 V     4. both pins low again                flag             high
 ========= ===================================== ================ ===============
 

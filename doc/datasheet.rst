@@ -90,6 +90,13 @@ through the falling transition, which lies 0.12 to 0.14 V lower. The flag follow
 in every mode, and the hysteresis follows the mode in use, so in a forced mode the flag
 switches at that mode's transition.
 
+A change of force_boot at 0.7 V peak sets the gate of M5 within 5 us at tt (2.2 us into the
+bootstrapped mode, 3.6 us back), ff_hot, and at sf and 85 C, fs and 27 C and fs and 85 C. At fs
+and 0 C the return to the cross-coupled mode takes 5.4 us. At ss and 0 C, and at sf and 0 C, the
+forced bootstrapped mode is not reached in full at 0.7 V peak, and at ss and 0 C the part stays
+near the bootstrapped vout after force_boot falls (pins testbench, `signoff sim` on commit
+c1259e6). From 0.9 V peak up every forced mode takes effect at every corner.
+
 Electrical characteristics
 --------------------------
 

@@ -134,9 +134,11 @@ That table is printed by `python3 -m measure.crossing build/signoff/rectifier` (
 from the figures that run leaves, and is copied here unchanged.
 
 The windows of the transitions come from the forced-mode curves in 0.05 V steps of amplitude
-(records/forced.md, `make forced`, extracted core of commit a8c5dd1, before the detector and the
-mode control of this release, which take no part in a forced mode beyond driving the gate of M5
-and which the auto rows compare against). The rising transition must lie above the
+(records/forced.md, `make forced`, extracted core of commit 3ebeeb3, this release with its path
+resistances). The record is the source of the windows only. Every auto_window row compares the
+automatic mode with both forced modes simulated in the same run. At ss_cold and sf_cold the forced
+boot at 0.7 V peak is only half made (below), so the boot figures of those two corners at 0.7 V
+peak are those of that state. The rising transition must lie above the
 cross-coupled vout wherever forced boot is more than 5 points worse (0.7 V peak included, where the
 flag must be low), and below it at the lowest amplitude where forced boot is 5 points better. The
 falling transition must lie above the bootstrapped vout wherever forced cross is more than 5 points
@@ -387,6 +389,16 @@ The flag reports the decision in every mode, so a forced mode can be checked aga
 hysteresis of the detector follows the mode in use, so in a forced mode the flag switches at
 that mode's transition.
 
+A forced mode takes effect through the mode control, which runs on vout. At 0.7 V peak, where
+vout is lowest, the gate of M5 reaches its forced state within 5 us of a change of force_boot at
+tt, ff_hot and the skews sf_hot, fs_room and fs_hot (pins testbench). At fs_cold the return to
+the cross-coupled mode takes 5.4 us. At ss_cold and sf_cold force_boot is not carried out in
+full. At ss_cold the gate of M5 rises to about 0.12 V and vout falls to the bootstrapped level,
+but cross stays high, and after force_boot falls the part does not return to the cross-coupled
+mode within 10 us. At sf_cold boot never rises far enough while force_boot is high. These rows
+stand in signoff/pending after three attempts (doc/failures.rst, records/attempts/). The
+auxiliary rail planned for the LDO is the way left to mend them.
+
 ## Blocks
 
 | Block | Ports, in order | Contents |
@@ -461,7 +473,7 @@ holds at every corner for the nominal part and 10 mismatch samples (records/prod
 | cells/ | one hand-written SPICE subcircuit a leaf block: bridge, dbb, output_switch, detector, mode_control |
 | netlists/ | core and rectifier, which the testbenches include; rectifier holds the estimated wiring to mode_control |
 | layout/ | core.tcl (Magic), fingers.py (merges the extracted fingers), taps.py (distance to the tied substrate taps), plot.py (doc/layout.png) |
-| benches/ | ngspice testbenches rectify, modes, sweep, fall, idle, detector, core and production, the shared coil and load, and the block testbenches of the model in benches/model |
+| benches/ | ngspice testbenches rectify, modes, sweep, fall, hold, pins, edges, levels, idle, detector, core, forced and production, the shared coil and load, and the block testbenches of the model in benches/model |
 | measure/ | the measurement package, run by signoff after each simulation (`python3 -m measure BENCH`), and the README and record tables |
 | tests/ | pytest tests of the measurement package and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (rectifier, core), the locked limits (a copy, never edited) and the pending list |
@@ -479,6 +491,7 @@ holds at every corner for the nominal part and 10 mismatch samples (records/prod
 | tests/faults/i6_segments_short.patch | the I6 bias string drawn and netlisted with 10 um segments where 100 um are meant, so I6 is ten times larger | row boot_leak_180, on the bootstrapped leak that the model testbench fits |
 | tests/faults/tap_tie_left_out.patch | the metal tie of the substrate ring of M5 left out, so that ring reaches vss through the substrate only | row tap_distance of signoff/core.toml |
 | tests/faults/divider_tap_one_unit_low.patch | the divider tap one unit too low (5 units of R1 over 56 of R2), in the detector's schematic and layout alike, which lifts the rising transition by about 40 mV | row auto_window_ff_hot (at 0.9 V peak the rectifier stays cross-coupled) |
+| tests/faults/force_boot_inverter_standard_vt.patch | the pull-up of the force_boot inverter left at its earlier standard-Vt size (pfet_01v8 4/0.15 um), which can't lift force_boot_n at the bootstrapped vout of 0.7 V peak | row forced_cross_edge (pins testbench; at tt the return to cross never completes) |
 
 The mode control is transistor-level logic, so the swapped test pins are the logic fault.
 

@@ -95,7 +95,8 @@ bootstrapped mode, 3.6 us back), ff_hot, and at sf and 85 C, fs and 27 C and fs 
 and 0 C the return to the cross-coupled mode takes 5.4 us. At ss and 0 C, and at sf and 0 C, the
 forced bootstrapped mode is not reached in full at 0.7 V peak, and at ss and 0 C the part stays
 near the bootstrapped vout after force_boot falls (pins testbench, `signoff sim` on commit
-c1259e6). From 0.9 V peak up every forced mode takes effect at every corner.
+c1259e6). At 0.9 V peak forced boot lifts the gate of M5 at tt, ss_cold and ff_hot (row
+force_boot_lifts_gate, modes testbench).
 
 Electrical characteristics
 --------------------------

@@ -83,7 +83,8 @@ mismatch-table:
 
 # Forced-mode curves on the extracted core from 0.7 to 1.4 V peak in 0.05 V steps, at the locked corners
 # and the skews, and the windows that they leave for the transitions (records/forced.md), with the
-# curves in records/forced.csv, which the auto testbench reads. A failed or missing run is listed in
+# curves in records/forced.csv, whose windows set the amplitudes of the auto_window rows
+# (tests/test_windows.py). A failed or missing run is listed in
 # the record, which is kept, and fails the target, as does a failed signoff sim.
 FORCED_CORNERS = tt,ss_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_room,fs_hot
 FORCED_AMPLITUDES = 0.70,0.75,0.80,0.85,0.90,0.95,1.00,1.05,1.10,1.15,1.20,1.25,1.30,1.35,1.40

@@ -1,4 +1,4 @@
-"""Command line: python3 -m measure BENCH [--dir DIR] [--periods N] [--corner C --amplitude A]."""
+"""Command line: python3 -m measure BENCH [--dir DIR] [--periods N]."""
 
 import argparse
 import math
@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 from measure.benches import BENCHES
-from measure.forced import RECORD
 from measure.waveform import MeasureError
 
 
@@ -19,23 +18,6 @@ def run_folder(given):
     if not folder.is_dir():
         raise MeasureError(f"{folder}: run folder not found")
     return folder
-
-
-def forced_reference(arguments):
-    """Corner and amplitude of the forced-curve row that the auto bench is compared with."""
-    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-    amplitude = arguments.amplitude or os.environ.get("SIGNOFF_VDD")
-    if not corner:
-        raise MeasureError("no corner, give --corner or set SIGNOFF_CORNER")
-    if not amplitude:
-        raise MeasureError("no amplitude, give --amplitude or set SIGNOFF_VDD")
-    try:
-        level = float(amplitude)
-    except ValueError:
-        raise MeasureError(f"the amplitude {amplitude!r} is not a number") from None
-    if not math.isfinite(level) or level <= 0:
-        raise MeasureError(f"the amplitude {amplitude!r} is not a positive number")
-    return {"corner": corner, "amplitude": level, "record": Path(arguments.record)}
 
 
 def format_figure(name, value):
@@ -55,11 +37,6 @@ def main(argv=None):
     parser.add_argument(
         "--periods", type=int, default=20, help="whole coil periods in a steady-state window (default: 20)"
     )
-    parser.add_argument("--corner", help="auto: corner of the forced-curve row (default: $SIGNOFF_CORNER)")
-    parser.add_argument(
-        "--amplitude", help="auto: coil amplitude in V peak of the forced-curve row (default: $SIGNOFF_VDD)"
-    )
-    parser.add_argument("--record", default=str(RECORD), help="auto: the forced-curve record (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
     # Every figure is formatted before any is printed, so a failure leaves no
@@ -67,8 +44,7 @@ def main(argv=None):
     try:
         if arguments.periods < 1:
             raise MeasureError(f"--periods must be at least 1, not {arguments.periods}")
-        options = forced_reference(arguments) if arguments.bench == "auto" else {}
-        figures = BENCHES[arguments.bench](run_folder(arguments.dir), arguments.periods, **options)
+        figures = BENCHES[arguments.bench](run_folder(arguments.dir), arguments.periods)
         lines = [format_figure(name, value) for name, value in figures.items()]
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)

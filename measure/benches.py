@@ -21,7 +21,6 @@ from measure.metrics import (
     value_at,
 )
 from measure.forced import FIGURES as FORCED_FIGURES
-from measure.forced import RECORD, forced_point
 from measure.waveform import MeasureError, WaveformError, read_waveform
 
 # segments of the modes testbench
@@ -270,56 +269,6 @@ def modes(directory, periods=20):
             "vout_boot": mean(time, vout, *windows["boot"]),
             "flag_edges": edges,
         }
-
-
-# automatic mode alone
-
-def expected_automatic(amplitude):
-    # At the settling amplitude the record is one automatic run, which serves both directions.
-    if abs(amplitude - SETTLE_AMPLITUDE) <= AMPLITUDE_TOLERANCE:
-        return [("auto", amplitude)]
-    return [("auto", amplitude), ("auto", SETTLE_AMPLITUDE), ("auto", amplitude)]
-
-
-def auto(directory, periods=20, corner=None, amplitude=None, record=RECORD):
-    """Automatic mode from zero and after 1.8 V peak, against the better forced mode of the record.
-
-    corner and amplitude (V peak) select the row of the forced-curve record, and amplitude must
-    be the one that the bench ran at.
-    """
-    path = Path(directory) / "auto.dat"
-    wave = read_waveform(path, MODES_COLUMNS)
-    with _blame(path):
-        segments = checked_segments(wave, expected_automatic)
-        level = segments[0].amplitude
-        rising, falling = segments[0], segments[-1]
-
-        power = Power(wave)
-        pce = {}
-        for name, segment in (("auto_rising", rising), ("auto_falling", falling)):
-            what = f"{name} window"
-            pce[name] = power.pce(*last_periods(segment.start, segment.stop, periods, what), what)
-
-        halves = [second_half(rising, "second half of the auto_rising segment")]
-        if falling is not rising:
-            halves.append(second_half(falling, "second half of the auto_falling segment"))
-        edges = flag_edges(wave.time, wave["vout"], wave["flag"], halves)
-
-    # forced modes at the same corner and amplitude
-    if amplitude is None or corner is None:
-        raise MeasureError("auto needs the corner and the amplitude to read the forced-curve record")
-    if abs(amplitude - level) > AMPLITUDE_TOLERANCE:
-        raise MeasureError(f"{path}: the bench ran at {level:.4g} V peak, not at the {amplitude:.4g} V peak given")
-    point = forced_point(record, corner, amplitude)
-
-    worst = min(pce["auto_rising"], pce["auto_falling"])
-    return {
-        "pce_auto_rising": pce["auto_rising"],
-        "pce_auto_falling": pce["auto_falling"],
-        "pce_auto": worst,
-        "flag_edges": edges,
-        "auto_vs_best": worst - max(point.pce_cross, point.pce_boot),
-    }
 
 
 # forced modes from zero
@@ -610,6 +559,5 @@ BENCHES = {
     "detector": detector,
     "fall": fall,
     "production": production,
-    "auto": auto,
     "forced": forced,
 }

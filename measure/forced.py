@@ -90,16 +90,6 @@ def read_record(path=RECORD):
     return {corner: sorted(points, key=lambda point: point.amplitude) for corner, points in curves.items()}
 
 
-def forced_point(path, corner, amplitude):
-    curves = read_record(path)
-    if corner not in curves:
-        raise MeasureError(f"{path}: no row for the corner {corner}")
-    for point in curves[corner]:
-        if abs(point.amplitude - amplitude) <= AMPLITUDE_TOLERANCE:
-            return point
-    raise MeasureError(f"{path}: no row for {corner} at {amplitude:g} V peak")
-
-
 # transition windows
 
 @dataclass
@@ -117,6 +107,17 @@ def boot_worse(point):
 
 def boot_ahead(point):
     return point.pce_boot - point.pce_cross >= MARGIN
+
+
+def bounding_amplitudes(points):
+    """Highest amplitude where forced boot is MARGIN points worse, and lowest where it is MARGIN better.
+
+    These bound a corner's window, and the automatic mode is held against both forced modes there.
+    Either is None where no point qualifies.
+    """
+    worse = [point.amplitude for point in points if boot_worse(point)]
+    ahead = [point.amplitude for point in points if boot_ahead(point)]
+    return (max(worse) if worse else None), (min(ahead) if ahead else None)
 
 
 def boot_vout_where_cross_reaches(points, level):

@@ -59,9 +59,9 @@ and the worst column is the worst of tt, ss_cold (0 C) and ff_hot (85 C).
 | flag low at 0.7 V peak after start-up | low | rectify | extracted | low | low | met |
 | flag high at 1.8 V peak on the ramp | high | sweep | extracted | high | high | met |
 | dip of vout at a mode change | at most 40 mV | modes | extracted | 39 mV | 39 mV (tt, 0.7 V) | met |
-| automatic less the better forced mode at the window's bounds, tt (0.85, 1.05 V peak) | at least -5 points | auto | extracted | -1.9 | -1.9 (tt, 1.05 V) | met |
-| the same at ss_cold (0.9, 1.15 V peak) | at least -5 points | auto | extracted |  | -0.2 (ss_cold, 0.9 V) | met |
-| the same at ff_hot (0.7, 0.9 V peak) | at least -5 points | auto | extracted |  | 0.1 (ff_hot, 0.9 V) | met |
+| automatic less the better forced mode at the window's bounds, tt (0.85, 1.05 V peak) | at least -5 points | modes | extracted | -1.9 | -1.9 (tt, 1.05 V) | met |
+| the same at ss_cold (0.9, 1.15 V peak) | at least -5 points | modes | extracted |  | -0.2 (ss_cold, 0.9 V) | met |
+| the same at ff_hot (0.7, 0.9 V peak) | at least -5 points | modes | extracted |  | 0.1 (ff_hot, 0.9 V) | met |
 | flag edges in the settled automatic windows of the modes testbench | none | modes | extracted | 0 | 0 (tt, 0.7 V) | met |
 | flag edges in the second half of a start-up | none | rectify | extracted | 0 | 0 (tt, 0.7 V) | met |
 | worst logic level of the mode control at 0.40 and 0.48 V of vout, share of vout | at most 0.1 | levels | schematic | 0.004 | 0.007 (ff_hot, 0.4 V) | met |
@@ -75,7 +75,7 @@ The rows after the stretch row are the project's own. Three make sure that each 
 really forces its mode, three that the flag has the right sense, which the locked rows alone
 would not notice. The droop row holds the dip of vout at a mode change to half of the least
 static hysteresis. The three auto_window rows hold the automatic mode at the two amplitudes that
-bound each corner's window, from zero and after 1.8 V peak, against the forced-mode record. The
+bound each corner's window, from zero and after 1.8 V peak, against both forced modes of the same run. The
 flag-edge rows catch a mode that cycles at a fixed amplitude, and logic_levels a mode control
 node that loses its level at a low vout. The next four catch a well that remembers a high
 amplitude and a mode control that can't leave the bootstrapped state after a fall, or whose flag
@@ -92,7 +92,7 @@ departs from the transistors over the whole amplitude range.
 
 The automatic mode is held against the better forced mode not only at the six listed amplitudes
 but at the two amplitudes that bound each corner's window in the forced-mode curves (rows
-auto_window_*, auto testbench, below). The thinnest margins of the transitions are in the
+auto_window_*, modes testbench, below). The thinnest margins of the transitions are in the
 detector's table below.
 
 `signoff run signoff/skews.toml` runs the process skews sf and fs at 0 and 85 C and fs at 27 C on
@@ -170,7 +170,7 @@ resistors the modes cycle at 0.9 V peak (records/crossings.md, doc/design_review
 
 | Record | Command | What it holds |
 |---|---|---|
-| records/forced.md | `make forced` | forced-mode PCE and vout on the extracted core from 0.7 to 1.4 V peak in 0.05 V steps at tt, ss_cold, ff_hot and at sf and fs at 0 and 85 C and fs at 27 C, with the window of each transition (the curves also in forced.csv, which the auto testbench reads) |
+| records/forced.md | `make forced` | forced-mode PCE and vout on the extracted core from 0.7 to 1.4 V peak in 0.05 V steps at tt, ss_cold, ff_hot and at sf and fs at 0 and 85 C and fs at 27 C, with the window of each transition (the curves also in forced.csv, whose windows set the amplitudes of the auto_window rows, tests/test_windows.py) |
 | records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold, ff_hot and fs_room (schematic): sigma and worst sample of both transitions and of the hysteresis |
 | records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, ff with high ones, sf and fs at 0 and 85 C, and sf and fs with the resistor extremes that push the transition toward an edge, plus the modes testbench at 0.9, 1.0 and 1.1 V peak (schematic), against the rows |
 | records/model_sweep.md | `make model-records` | the Verilog-A model with the parameters fitted at tt, ss_cold and ff_hot: PCE and VCE from 0.7 to 1.8 V peak in 0.05 V steps, in automatic mode and in each forced mode (also in model_sweep.csv) |

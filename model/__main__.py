@@ -1,6 +1,7 @@
 """Model testbench: block testbenches, the fit, and the fitted model against the transistors.
 
 Run by signoff as a command testbench, once for each corner and amplitude, in $SIGNOFF_DIR.
+`python3 -m model leak` runs the output switch's DC testbench alone and prints the leak.
 """
 
 import json
@@ -97,6 +98,13 @@ def compile_model(values):
         raise RunError(f"openvaf failed on {SOURCE}:\n{result.stdout}{result.stderr}")
 
 
+def bootstrapped_diode(values, ut):
+    folder = simulate("switch", values)
+    wave = read_waveform(folder / "switch.dat", ("level", "drop", "i_cross", "i_boot"), scale="v-sweep")
+    return fit_switch(wave["level"], wave["drop"], wave["i_cross"], ut), fit_diode(
+        wave["level"], wave["drop"], wave["i_boot"], ut)
+
+
 def fit(values):
     ut = thermal_voltage(float(values["SIGNOFF_TEMP"]))
 
@@ -104,10 +112,7 @@ def fit(values):
     wave = read_waveform(folder / "bridge.dat", ("level", "drop", "i_pmos", "i_nmos"), scale="v-sweep")
     bridge_pmos, bridge_nmos = fit_bridge(wave["level"], wave["drop"], wave["i_pmos"], wave["i_nmos"], ut)
 
-    folder = simulate("switch", values)
-    wave = read_waveform(folder / "switch.dat", ("level", "drop", "i_cross", "i_boot"), scale="v-sweep")
-    switch = fit_switch(wave["level"], wave["drop"], wave["i_cross"], ut)
-    diode = fit_diode(wave["level"], wave["drop"], wave["i_boot"], ut)
+    switch, diode = bootstrapped_diode(values, ut)
 
     folder = simulate("transition", values)
     wave = read_waveform(folder / "transition.dat", ("vout", "flag", "i_supply"))
@@ -146,7 +151,27 @@ def calibrate(parameters, values):
     return replace(parameters, diode=shifted(parameters.diode, shift, slope)), shift, slope, miss
 
 
-def main():
+def leak_main():
+    """The reverse leak of the bootstrapped M5 alone, from the output switch's DC fit."""
+    try:
+        values = settings()
+        ut = thermal_voltage(float(values["SIGNOFF_TEMP"]))
+        line = format_figure("leak_ua", leak(bootstrapped_diode(values, ut)[1], ut))
+    except (RunError, FitError, MeasureError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    print(line)
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["leak"]:
+        return leak_main()
+    if argv:
+        print(f"model: error: unknown arguments {' '.join(argv)}; give none, or leak", file=sys.stderr)
+        return 2
     try:
         values = settings()
         run = Path(values["RUN"])

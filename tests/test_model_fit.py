@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from model.__main__ import RunError, settings
+from model.__main__ import RunError, main, settings
 from model.fit import (
     Control,
     Device,
@@ -279,6 +279,20 @@ def test_command_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RunError, match="not set"):
         settings()
+
+
+def test_leak_command_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["leak"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "not set" in output.err
+
+
+def test_command_refuses_unknown_arguments(capsys):
+    assert main(["leaks"]) == 2
+    assert "unknown arguments leaks" in capsys.readouterr().err
 
 
 # the Verilog-A against these equations

@@ -69,7 +69,7 @@ and the worst column is the worst of tt, ss_cold (0 C) and ff_hot (85 C).
 | cross back high after that fall | at most 6 us | fall | extracted | 1.0 us | 4.0 us (ss_cold) | met |
 | flag low after that fall | at most 6 us | fall | extracted | 0.9 us | 3.3 us (ss_cold) | met |
 | flag agrees with the gate of M5 after that fall | agrees | fall | extracted | agrees | agrees | met |
-| reverse leak of the bootstrapped M5, DC fit at vout 1.2 V, vx 0.5 V below | at most 60 uA | model | schematic (output_switch) | 13.7 uA | 36.1 uA (ff_hot, 1.8 V) | met |
+| reverse leak of the bootstrapped M5, DC fit at vout 1.2 V, vx 0.5 V below | at most 60 uA | leak | schematic (output_switch) | 13.7 uA | 36.1 uA (ff_hot, 1.8 V) | met |
 
 The rows after the stretch row are the project's own. Three make sure that each test pin
 really forces its mode, three that the flag has the right sense, which the locked rows alone
@@ -414,10 +414,10 @@ holds at every corner for the nominal part and 10 mismatch samples (records/prod
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/swapped_test_pins.patch | the two test pins swapped in the port list of mode_control | row force_cross_gate |
+| tests/faults/swapped_test_pins.patch | the two test pins swapped in the port list of mode_control | row logic_levels |
 | tests/faults/well_sink_left_out.patch | the well sinks left out of the body-bias cell, in its schematic and its layout alike | row well_after_fall |
 | tests/faults/m5_well_on_vout.patch | the well of M5 tied to the vout header in the layout | LVS of signoff/core.toml |
-| tests/faults/i6_segments_short.patch | the I6 bias string drawn and netlisted with 10 um segments where 100 um are meant, so I6 is ten times larger | row boot_leak_180, on the bootstrapped leak that the model testbench fits |
+| tests/faults/i6_segments_short.patch | the I6 bias string drawn and netlisted with 10 um segments where 100 um are meant, so I6 is ten times larger | row boot_leak_180, on the bootstrapped leak of the model's DC fit (leak testbench) |
 | tests/faults/tap_tie_left_out.patch | the metal tie of the substrate ring of M5 left out, so that ring reaches vss through the substrate only | row tap_distance of signoff/core.toml |
 | tests/faults/divider_tap_one_unit_low.patch | the divider tap one unit too low (5 units of R1 over 56 of R2), in the detector's schematic and layout alike, which lifts the rising transition by about 40 mV | row auto_window_ff_hot (at 0.9 V peak the rectifier stays cross-coupled) |
 

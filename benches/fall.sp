@@ -15,7 +15,7 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(amplitude) v(flag) v(xdut.cross) v(xdut.xcore.well_switch) v(xdut.xcore.gate)
-tran 0.2n 12u 0 0.2n
+tran 0.5n 12u 0 0.5n
 let cross = v(xdut.cross)
 let well = v(xdut.xcore.well_switch)
 let gate = v(xdut.xcore.gate)

@@ -15,7 +15,7 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(amplitude) v(flag)
-tran 0.2n 70u 0 0.2n
+tran 0.5n 70u 0 0.5n
 wrdata sweep.dat amplitude vout flag
 .endc
 .end

@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xpeak_1.vout) v(xpeak_2.vout) v(xpeak_3.vout)
-tran 0.2n 10u 0 0.2n
+tran 0.5n 10u 0 0.5n
 let vout_1 = v(xpeak_1.vout)
 let vout_2 = v(xpeak_2.vout)
 let vout_3 = v(xpeak_3.vout)

@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(vout) v(amplitude) v(flag) v.xcoil.vsense_p#branch v.xcoil.vsense_n#branch v.xload.vsense#branch
-tran 0.2n 10u 0 0.2n
+tran 0.5n 10u 0 0.5n
 let i_p = v.xcoil.vsense_p#branch
 let i_n = v.xcoil.vsense_n#branch
 let i_out = v.xload.vsense#branch

@@ -324,36 +324,31 @@ The core measures 198 x 461 um (91,272 um2), a third of it the plates of the MIM
 
 ## Run time
 
-The transient testbenches step at 0.2 ns. Against 0.1 ns, rectify moved PCE by 0.002 points at
-tt and 0.85 V peak, 0.06 points at ff_hot and 1.8 V, and 0.25 points at ss_cold and 0.7 V, and
-the reverse charge by at most 0.04 points. At 0.4 ns PCE at ss_cold moved by 1.2 points, so
-0.2 ns was kept. One rectify run takes about 95 s at 0.2 ns against 170 s at 0.1 ns (schematic,
-one core each, eight runs at once).
+rectify, hold, core, forced and production step at 0.2 ns. Against 0.1 ns, rectify moved PCE by
+0.002 points at tt and 0.85 V peak, 0.06 points at ff_hot and 1.8 V, and 0.25 points at ss_cold
+and 0.7 V, and at 0.5 ns its reverse charge at ss_cold and 1.8 V peak read 8.4 % against 2.0 %, so
+it stays at 0.2 ns. modes, sweep, fall, pins and the model's transients step at 0.5 ns. Against
+0.2 ns every PCE moved by 0.5 points or less and every transition by under 1 mV, at less than
+half the CPU (records/step.md, which also gives the one larger change, the droop at tt and
+0.7 V peak).
 
-| Testbench | Simulated | Runs in CI | Wall time of one run |
-|---|---|---|---|
-| rectify | 25 us | 10 | 85 s |
-| modes | 48 us | 18 | 160 s |
-| sweep | 70 us | 3 | 258 s |
-| auto | 26 us | 8 | 96 s |
-| fall | 12 us | 9 | 46 s |
-| levels | 7.2 us, mode control alone | 18 | 2 s |
-| detector | 82 us, detector and mode control | 30 | 5 s |
-| hold | 21 us, at sf_hot_high only | 1 | 76 s |
-| idle | 5 us | 1 | 2 s |
-| core | 4 us, core alone | 3 | 27 s |
-| model | the block testbenches (DC, AC and 10 us transients), nine 10 us runs of the model and 10 us of the extracted rectifier | 6 | 150 s |
+| Testbench | Simulated | Step | Runs in CI | CPU of one run |
+|---|---|---|---|---|
+| rectify | 25 us | 0.2 ns | 10 | 100 s |
+| modes | 48 us | 0.5 ns | six amplitudes at each of three corners, and the window bounds | about 100 s |
+| sweep | 70 us | 0.5 ns | 3 | 120 s |
+| fall | 12 us | 0.5 ns | 9 | 40 s |
+| pins | 26 us | 0.5 ns | 8 | 66 s |
+| edges | 42 us, mode control and output switch | 2 ns | 16 | 8 s |
+| levels | 7.2 us, mode control alone | 1 ns | 18 | 4 s |
+| detector | 82 us, detector and mode control | 5 ns | 30 | 4 s |
+| hold | 21 us, at sf_hot_high only | 0.2 ns | 1 | 99 s |
+| idle | 5 us | 1 ns | 1 | 3 s |
+| core | 4 us, core alone | 0.2 ns | 3 | 27 s |
+| model | block testbenches, nine 10 us runs of the model and 10 us of the extracted rectifier | 0.5 ns | 3 | 115 s |
 
-The times are those of the run above, from the start of each run's deck to its last output, with
-eight runs at once on eight cores (extracted core, or schematic for levels, idle and detector);
-the model's is from an earlier `signoff sim` of the model testbench alone, and the hold
-testbench's from a `signoff sim` of it alone, which took 99 s of CPU with signoff's own setup. The
-sf_hot_high corner also adds one fall and two levels runs to the skews. The modes testbench
-spends 4 us at 1.8 V peak between its forced segments and its last automatic one (8 us before),
-the sweep ramps over 26 us each way (40 us before) and rectify runs 25 us (30 us before), to keep CI
-inside its CPU budget. Against the longer testbenches, modes at 0.7 V peak (tt, ss_cold) gave the
-same figures, and rectify at ss_cold and 0.7 V peak moved VCE by 0.2 points and the start-up by
-0.2 us.
+The CPU times are the user time of `signoff sim` of each testbench alone (records/step.md for
+rectify, modes, sweep, fall and model, and a run at ss_cold for pins and edges), rounded.
 
 `.ci/run` on a fresh clone of commit 1c860c2 with an empty HOME took 23.6 minutes of wall time on
 eight cores and 134 minutes of CPU time (132.6 minutes user, 1.3 system): the layout, tap check and
@@ -500,18 +495,20 @@ The mode control is transistor-level logic, so the swapped test pins are the log
 Every locked row is met at tt, ss_cold and ff_hot: the rows of the rectifier on the extracted
 core, the idle and mismatch rows on the schematics, and model_pce with the Verilog-A model
 against the extracted core. The rows of the project's own are met there and at the skews of
-signoff/skews.toml but one, and the six planted faults are caught. signoff/pending holds three open
-items and one row: the resistance estimate of the vx paths (0.874 ohm at the high-resistance corner
-against the 0.5 ohm budget), the mode cycling at sf, 85 C with high resistors, whose row
-flag_edges_hold fails in signoff/skews.toml, so that configuration ends in SIGNOFF OPEN, and
-force_boot, which no longer takes effect at 0.7 V peak at ss_cold with the present mode control
-(doc/failures.rst), so the production test's forced-boot step at 0.7 V peak would fail there.
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model and the
-production test.
+signoff/skews.toml, except the forced edges at 0.7 V peak at ss_cold and sf_cold and the return
+edge at fs_cold (pins and edges testbenches), and flag_edges_hold at sf_hot_high. Each of those
+stands in signoff/pending after three recorded attempts (records/attempts/), so
+signoff/rectifier.toml and signoff/skews.toml end in SIGNOFF OPEN, which is not a sign-off, and
+signoff/core.toml in SIGNOFF PASS. signoff/pending also holds the resistance of the vx paths
+(0.874 ohm at the high-resistance corner against the 0.5 ohm budget), the mode cycling at sf,
+85 C with high resistors, and the falling transition at ss_cold, which sits 4 mV above the lower
+edge of its window on the forced-mode record of this release, less than three sigma of
+mismatch. The production test of this release fails step 4 at ss_cold and 0.7 V peak
+(records/production.md, doc/datasheet.rst). The datasheet (doc/datasheet.rst) gives the
+electrical characteristics, the model and the production test.
 
 Not verified: the metal resistance, which is not extracted (the estimate above is simulated
 instead), the vertical PNP of each forward-biased well, which ngspice does not model (worked by
 hand in doc/design_review.rst, at most 10 uA from vout), noise, the resistor extremes at the
-skews beyond records/crossings.md, the production test with the present detector and mode
-control (records/production.md is older), and any coil frequency or load other than those
+skews beyond records/crossings.md, and any coil frequency or load other than those
 characterised. doc/datasheet.rst lists these with the limits of the model.

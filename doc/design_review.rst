@@ -481,9 +481,12 @@ clone, then case by case on the extracted core, with the mode control's nodes sa
        schematics, and the extracted core showed a thin margin there. No configuration ran the
        resistor extremes.
      - serious
-     - A corner sf_hot_high in signoff/skews.toml, with the margin of the falling transition
-       below the bootstrapped vout found in 0.05 V steps (doc/failures.rst).
-     - the rows of sf_hot_high in signoff/skews.toml
+     - A corner sf_hot_high in signoff/skews.toml, with the least margin found in 0.05 V steps at
+       0.85 V peak (-12.8 mV on the extracted core). Three detector attempts did not remove the
+       cycle without taking ss_cold out of its window, so it stays open (doc/failures.rst,
+       records/attempts/sf_hot_high_*.md).
+     - rows auto_hold_sf_hot_high (met) and flag_edges_hold (unmet, in signoff/pending), hold
+       testbench
    * - 45
      - After an abrupt step from 1.8 to 0.95 V peak at sf and 27 C the mode changed three times
        in 6 us before it settled. An envelope fall over 2 us gives one change.

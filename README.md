@@ -183,6 +183,8 @@ optimistic (doc/failures.rst).
 | Record | Command | What it holds |
 |---|---|---|
 | records/forced.md | `make forced` | forced-mode PCE and vout on the extracted core from 0.7 to 1.4 V peak in 0.05 V steps at tt, ss_cold, ff_hot and at sf and fs at 0 and 85 C and fs at 27 C, with the window of each transition (the curves also in forced.csv, whose windows set the amplitudes of the auto_window rows, tests/test_windows.py) |
+| records/step.md | written once from `signoff sim` runs | the figures of rectify, modes, sweep, fall and model at 0.2 and 0.5 ns, which chose each testbench's step |
+| records/attempts/ | written with each attempt | the three recorded attempts behind each unmet row in signoff/pending (out_of_reach), with their figures |
 | records/mismatch.md | `make mismatch` | 30 fixed-seed samples of the detector testbench at ss_cold, ff_hot and fs_room (schematic): sigma and worst sample of both transitions and of the hysteresis |
 | records/crossings.md | `make crossings` | rectify, detector and fall testbenches at ss at 85 C, ff at 0 C, ff at 85 C with a 0.7 V peak coil, ss with low resistors and capacitors, ff with high ones, sf and fs at 0 and 85 C, and sf and fs with the resistor extremes that push the transition toward an edge, plus the modes testbench at 0.9, 1.0 and 1.1 V peak (schematic), against the rows |
 | records/model_sweep.md | `make model-records` | the Verilog-A model with the parameters fitted at tt, ss_cold and ff_hot: PCE and VCE from 0.7 to 1.8 V peak in 0.05 V steps, in automatic mode and in each forced mode (also in model_sweep.csv) |

@@ -78,7 +78,7 @@ same mode control as this release, before the path resistances were simulated):
 | Row | Limit | Testbench | tt | Worst met corner | Unmet, in signoff/pending |
 |---|---|---|---|---|---|
 | forced_boot_edge: force_boot rising to the bootstrapped gate of M5, 0.7 V peak | at most 5 us | pins | 2.24 us | 3.09 us (fs_cold) | ss_cold and sf_cold, never within 10 us |
-| forced_cross_edge: force_boot falling to the cross-coupled gate of M5, 0.7 V peak | at most 5 us | pins | 3.63 us | 2.32 us (fs_room) | ss_cold, never within 10 us; fs_cold, 5.38 us |
+| forced_cross_edge: force_boot falling to the cross-coupled gate of M5, 0.7 V peak | at most 5 us | pins | 3.63 us | 3.63 us (tt) | ss_cold, never within 10 us; fs_cold, 5.38 us |
 | forced_flag_low: flag low in and after forced boot, 0.7 V peak | low | pins | low | low at every corner and skew | none |
 | edge_time: slowest node after an edge of the test pins, vout 0.40 and 0.48 V | at most 5 us | edges | 1.85 us | 4.67 us (fs_cold, 0.40 V) | ss_cold, 6.0 us; sf_cold, 6.0 us |
 | edge_levels: worst level 5 us after each edge, share of vout | at most 0.1 | edges | 0.006 | 0.023 (fs_hot, 0.40 V) | ss_cold, 1.05; sf_cold, 1.01 |

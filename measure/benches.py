@@ -599,7 +599,7 @@ def edges(directory, periods=20):
 PINS_COLUMNS = ("vout", "gate", "flag", "force_cross", "force_boot", "boot", "cross")
 
 
-def _pin_edges(time, level, what):
+def _pin_edges(time, level):
     high = level > PIN_THRESHOLD
     found = changes(high, ~high, initial=bool(high[0]))
     return [(crossing_time(time, level - PIN_THRESHOLD, index), rising) for index, rising in found]
@@ -635,7 +635,7 @@ def pins(directory, periods=20):
 
         if (wave["force_cross"] > PIN_THRESHOLD).any():
             raise MeasureError("force_cross must stay low")
-        found = _pin_edges(time, wave["force_boot"], "force_boot")
+        found = _pin_edges(time, wave["force_boot"])
         if [rising for _, rising in found] != [True, False]:
             raise MeasureError("force_boot must rise once and then fall once")
         (rise, _), (fall, _) = found

@@ -98,7 +98,8 @@ def compile_model(values):
         raise RunError(f"openvaf failed on {SOURCE}:\n{result.stdout}{result.stderr}")
 
 
-def bootstrapped_diode(values, ut):
+def output_switch_fits(values, ut):
+    """Fits of the cross-coupled switch and of the bootstrapped diode, from one DC testbench."""
     folder = simulate("switch", values)
     wave = read_waveform(folder / "switch.dat", ("level", "drop", "i_cross", "i_boot"), scale="v-sweep")
     return fit_switch(wave["level"], wave["drop"], wave["i_cross"], ut), fit_diode(
@@ -112,7 +113,7 @@ def fit(values):
     wave = read_waveform(folder / "bridge.dat", ("level", "drop", "i_pmos", "i_nmos"), scale="v-sweep")
     bridge_pmos, bridge_nmos = fit_bridge(wave["level"], wave["drop"], wave["i_pmos"], wave["i_nmos"], ut)
 
-    switch, diode = bootstrapped_diode(values, ut)
+    switch, diode = output_switch_fits(values, ut)
 
     folder = simulate("transition", values)
     wave = read_waveform(folder / "transition.dat", ("vout", "flag", "i_supply"))
@@ -156,7 +157,7 @@ def leak_main():
     try:
         values = settings()
         ut = thermal_voltage(float(values["SIGNOFF_TEMP"]))
-        line = format_figure("leak_ua", leak(bootstrapped_diode(values, ut)[1], ut))
+        line = format_figure("leak_ua", leak(output_switch_fits(values, ut)[1], ut))
     except (RunError, FitError, MeasureError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -485,7 +485,7 @@ clone, then case by case on the extracted core, with the mode control's nodes sa
        0.85 V peak (-12.8 mV on the extracted core). Three detector attempts did not remove the
        cycle without taking ss_cold out of its window, so it stays open (doc/failures.rst,
        records/attempts/sf_hot_high_*.md).
-     - rows auto_hold_sf_hot_high (met) and flag_edges_hold (unmet, in signoff/pending), hold
+     - rows auto_hold_sf_hot_high and flag_edges_hold (both met on this release), hold
        testbench
    * - 45
      - After an abrupt step from 1.8 to 0.95 V peak at sf and 27 C the mode changed three times

@@ -220,7 +220,10 @@ Schmitt input, which a size in the detector barely reaches, so the detector was 
 faster settling of the well of M5 after the mode change, or a Schmitt input that switches within the
 filter's time at 0.5 V, are the next candidates. The hold testbench at 0.85 V peak (rows
 auto_hold_sf_hot_high and flag_edges_hold of signoff/skews.toml) reads 1 flag edge and 0.7 points
-below forced cross, and the flag-edge row stands in signoff/pending. The figures come from signoff
+below forced cross. On this release, with the path resistances and the present mode control, the
+fresh-clone run of `.ci/run` (commit 31b5bea) reads no flag edge there, so flag_edges_hold is met
+and left signoff/pending, while the cycle of the schematics and of the longer runs stays open
+(sf_hot_high_rc_cycle). The figures above come from signoff
 sim of the modes, detector and hold testbenches and of probe decks at this corner
 (signoff/skews.toml, extracted core and schematic, commit 615e665 and the three changes above).
 

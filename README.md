@@ -113,10 +113,13 @@ testbenches of what failed there before: the automatic mode at the bounds of the
 27 C, flag edges after a start-up at 0.85 V peak there, the flag against the mode after a fall, the
 logic levels at 0.40 and 0.48 V of vout, and at sf_hot_high the hold testbench, which runs the
 automatic mode for 11 us after a fall from 1.8 to 0.85 V peak and then each forced mode. Every row
-passed but flag_edges_hold, which read 1 flag edge at sf_hot_high because the modes cycle there
-(doc/failures.rst; `signoff run signoff/skews.toml` on commit 0845600, before the path resistances,
-the mode control and the 0.5 ns modes step of this release, which read it met with no flag edge; 10.2 minutes of CPU: automatic mode 0.66 points below forced cross in the hold
-testbench, worst logic level 0.030 of vout, the flag agreeing with the mode at every skew).
+of the skews that came before this release passed there, except flag_edges_hold, which read 1
+flag edge at sf_hot_high because the modes cycle there (`signoff run signoff/skews.toml` on
+commit 0845600, 10.2 minutes of CPU: automatic mode 0.66 points below forced cross in the hold
+testbench, worst logic level 0.030 of vout, the flag agreeing with the mode at every skew). On
+this release, with the path resistances and the present mode control, the fresh-clone run of
+`.ci/run` reads no flag edge there, so that row is met, and the cycle of the schematics and of
+longer runs stays in signoff/pending (doc/failures.rst).
 The automatic mode at the window bounds of the other skews was run once with the same testbench
 (`signoff run signoff/skews.toml` on commit 07156c4, when those rows were still in it): the worst
 reads -0.30 points at sf and 0 C (0.85 V peak), -1.47 at sf and 85 C (1.0 V), -0.40 at fs and 0 C

@@ -86,9 +86,12 @@ force_cross force_boot Mode                         Gate of M5
 
 In automatic mode the rectifier starts cross-coupled and turns bootstrapped once the mean vout
 rises through the rising transition. It returns to the cross-coupled mode when vout falls
-through the falling transition, which lies 0.12 to 0.14 V lower. The flag follows the detector
-in every mode, and the hysteresis follows the mode in use, so in a forced mode the flag
-switches at that mode's transition.
+through the falling transition, which lies 0.12 to 0.14 V lower. At 85 C, at ss and at sf, the
+bootstrapped vout lies below the falling transition at the amplitude where the rising one is
+reached. The modes therefore cycle, and the flag toggles, with the coil held just above 0.9 V
+peak or ramped slowly through that range. The flag follows the detector in every mode, and
+the hysteresis follows the mode in use, so in a forced mode the flag switches at that mode's
+transition.
 
 A change of force_boot at 0.7 V peak sets the gate of M5 within 5 us at tt (2.2 us into the
 bootstrapped mode, 3.6 us back), ff_hot, and at sf and 85 C, fs and 27 C and fs and 85 C. At fs
@@ -106,7 +109,11 @@ on a fresh clone of commit 1c860c2 (2026-12-24), in which each testbench of the 
 rectifier simulates the extracted core (C-only extraction of the drawn core, fingers merged)
 with mode_control as a schematic. Min and max are over the three corners, with the corner that
 gives each. The table was printed by ``python3 -m measure.datasheet build/signoff/rectifier``
-from that run's folder.
+from that run's folder, less its row on the return after a fall, since that run had the mode
+control from before commit c1259e6. After 4 us at 1.8 V peak and a fall to 0.7 V peak, cross
+is back high and the flag low within the fall rows' 6 us at tt, ss_cold and ff_hot (rows
+cross_after_fall and flag_after_fall, fall testbench); a longer stay at 1.8 V peak makes the
+return longer.
 
 ===================================================  ===============  ========  ===============  ======
 Characteristic                                       Min              Typ (tt)  Max              Unit
@@ -126,7 +133,6 @@ falling transition (vout, flag goes low)             0.448 (ff_hot)   0.529     
 automatic less the better forced mode, 1.1 V peak    -1.3 (tt)        -1.3      -0.1 (ff_hot)    points
 vout dip at a mode change, 1.8 V peak                30 (ff_hot)      34        36 (ss_cold)     mV
 vout less gate of M5, forced boot, 1.8 V peak        0.05 (ff_hot)    0.22      0.36 (ss_cold)   V
-cross back high after a fall from 1.8 to 0.7 V peak  1.0 (tt)         1.0       4.0 (ss_cold)    us
 model PCE less transistors' PCE, 0.85 V peak         -2.1 (ss_cold)   -1.7      -0.6 (ff_hot)    points
 model PCE less transistors' PCE, 1.8 V peak          -1.5 (tt)        -1.5      -0.4 (ss_cold)   points
 ===================================================  ===============  ========  ===============  ======
@@ -190,9 +196,11 @@ Behavioural model
 -----------------
 
 ``model/nourish_bridge.va`` is a Verilog-A model of the whole rectifier for OpenVAF, with the
-rectifier's seven ports. It is continuous-time, so it runs in any transient, DC or AC analysis
-of ngspice. Each switch of the power path follows equation 5 of the journal paper on the
-wide-range rectifier with a dynamic output voltage detector (section 3), carried over the whole
+rectifier's seven ports. It is continuous-time and runs in transient, DC and AC analyses of
+ngspice. Its records use a 0.2 ns step, and the model testbench runs it at 0.5 ns in automatic
+mode. In forced cross at 1.5 V peak and above, a transient with a coarser step can stop with
+'timestep too small'. Each switch of the power path follows equation 5 of the journal paper on
+the wide-range rectifier with a dynamic output voltage detector (section 3), carried over the whole
 channel so that it also saturates and has a subthreshold tail:
 
 .. math::

@@ -513,3 +513,9 @@ clone, then case by case on the extracted core, with the mode control's nodes sa
      - records/production.md is regenerated on this release. Its forced-boot step at 0.7 V peak
        fails at ss_cold, as finding 42 predicts.
      - records/production.md, which names its commit
+   * - 49
+     - Documents claimed one return to cross at 85 C, fall times of an earlier mode control
+       and a model running in any transient.
+     - minor
+     - Datasheet and README corrected.
+     - fall rows; the cycle at 85 C by no row

@@ -66,10 +66,15 @@ and the worst column is the worst of tt, ss_cold (0 C) and ff_hot (85 C).
 | flag edges in the second half of a start-up | none | rectify | extracted | 0 | 0 (tt, 0.7 V) | met |
 | worst logic level of the mode control at 0.40 and 0.48 V of vout, share of vout | at most 0.1 | levels | schematic | 0.004 | 0.007 (ff_hot, 0.4 V) | met |
 | well of M5 less vout, 8 us after a fall from 1.8 to 0.7 V peak | at most 0 V | fall | extracted | -0.24 V | -0.09 V (ff_hot) | met |
-| cross back high after that fall | at most 6 us | fall | extracted | 1.0 us | 4.0 us (ss_cold) | met |
-| flag low after that fall | at most 6 us | fall | extracted | 0.9 us | 3.3 us (ss_cold) | met |
+| cross back high after that fall | at most 6 us | fall | extracted | within 6 us | within 6 us | met |
+| flag low after that fall | at most 6 us | fall | extracted | within 6 us | within 6 us | met |
 | flag agrees with the gate of M5 after that fall | agrees | fall | extracted | agrees | agrees | met |
 | reverse leak of the bootstrapped M5, DC fit at vout 1.2 V, vx 0.5 V below | at most 60 uA | leak | schematic (output_switch) | 13.7 uA | 36.1 uA (ff_hot, 1.8 V) | met |
+
+The two rows of the return after a fall give their limit, not a figure, because the run of
+commit 1c860c2 had the mode control from before commit c1259e6. After 4 us at 1.8 V peak and a
+fall to 0.7 V peak, cross is back high and the flag low within the fall rows' 6 us at tt,
+ss_cold and ff_hot; a longer stay at 1.8 V peak makes the return longer.
 
 The rows on the forced edges and on the edges of the test pins came later, and their figures
 are from `signoff sim` of the pins and edges testbenches on commit c1259e6 (extracted core, the
@@ -467,8 +472,9 @@ and cross falls about 30 to 42 ns later, so C1 is charged to vout before the gat
 Going back, cross rises first and boot falls 44 to 53 ns later. A PMOS switch in series with M6 is off while cross is high, so
 M6 can't short vout to ground through the pull-down during that overlap. A 30 pF capacitor from
 boot to ground holds boot, and through C1 the gate, at an AC ground when vout is too low for the
-logic. After a fall from 1.8 to 0.7 V peak cross is back within 4.0 us at ss_cold, and boot is
-driven low some 5 us later.
+logic. After 4 us at 1.8 V peak and a fall to 0.7 V peak, cross is back high and the flag low
+within the fall rows' 6 us at tt, ss_cold and ff_hot; a longer stay at 1.8 V peak makes the
+return longer.
 
 ## Production test
 
@@ -520,9 +526,11 @@ signoff/core.toml in SIGNOFF PASS. signoff/pending also holds the resistance of 
 (0.874 ohm at the high-resistance corner against the 0.5 ohm budget), the mode cycling at sf,
 85 C with high resistors, and the falling transition at ss_cold, which sits 4 mV above the lower
 edge of its window on the forced-mode record of this release, less than three sigma of
-mismatch. The production test of this release fails step 4 at ss_cold and 0.7 V peak
-(records/production.md, doc/datasheet.rst). The datasheet (doc/datasheet.rst) gives the
-electrical characteristics, the model and the production test.
+mismatch. The modes also cycle just above 0.9 V peak at ss, 85 C with high resistors and at sf,
+85 C with typical ones, where no row of the specification is missed. The production test of
+this release fails step 4 at ss_cold and 0.7 V peak (records/production.md, doc/datasheet.rst).
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the model and the
+production test.
 
 Not verified: the metal resistance, which is not extracted (the estimate above is simulated
 instead), the vertical PNP of each forward-biased well, which ngspice does not model (worked by

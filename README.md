@@ -472,9 +472,8 @@ and cross falls about 30 to 42 ns later, so C1 is charged to vout before the gat
 Going back, cross rises first and boot falls 44 to 53 ns later. A PMOS switch in series with M6 is off while cross is high, so
 M6 can't short vout to ground through the pull-down during that overlap. A 30 pF capacitor from
 boot to ground holds boot, and through C1 the gate, at an AC ground when vout is too low for the
-logic. After 4 us at 1.8 V peak and a fall to 0.7 V peak, cross is back high and the flag low
-within the fall rows' 6 us at tt, ss_cold and ff_hot; a longer stay at 1.8 V peak makes the
-return longer.
+logic. The return to the cross-coupled mode after a fall from 1.8 to 0.7 V peak is given by
+the fall rows under Results.
 
 ## Production test
 
